@@ -1,0 +1,67 @@
+# ==========================================================================
+# Makefile                 sevclk build, main job and tests
+# ==========================================================================
+SHELL       := /bin/bash
+export TMPDIR ?= /tmp
+
+KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TCL_TESTS   := $(wildcard tests/test_*.tcl)
+
+.PHONY: all sim test signoff tcltests clean
+
+# --------------------------------------------------------------------------
+# Build
+# --------------------------------------------------------------------------
+all: build/sevclk_wake.spice
+
+build/sevclk_wake.v: rtl/sevclk_wake.sv rtl/synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build
+	yosys -q -l build/synth.log -c rtl/synth.tcl
+
+build/sevclk_wake.spice: build/sevclk_wake.v scripts/spice_by_pin.tcl
+	tclsh scripts/spice_by_pin.tcl build/sevclk_wake.v $(KIT_CELLS) $@
+
+# --------------------------------------------------------------------------
+# Main job: the whole circuit at typical
+# --------------------------------------------------------------------------
+sim: all
+	signoff sim signoff/sevclk.toml osc --corner tt | tee build/sim.log
+	@grep -Eo '(f_khz|idd_ua)=[^,]+' build/sim.log | tr '=' ' ' \
+	    | awk '{printf "%-8s %s\n", $$1, $$2}'
+
+# --------------------------------------------------------------------------
+# Tests: sign-off of every configuration, then the project's own tests
+# --------------------------------------------------------------------------
+test: all
+	@mkdir -p build/test
+	@rm -f build/test/results
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    start=$$(date +%s); \
+	    if signoff run $$config > build/test/$$name.signoff.log 2>&1; then result=passed; \
+	    else result=failed; fi; \
+	    tail -n 1 build/test/$$name.signoff.log; \
+	    echo "signoff $$name: $$result in $$(( $$(date +%s) - start )) s"; \
+	    echo "$$result signoff-$$name" >> build/test/results; \
+	done
+	@for script in $(TCL_TESTS); do \
+	    name=$$(basename $$script .tcl); \
+	    tclsh $$script > build/test/$$name.log 2>&1; code=$$?; \
+	    summary=$$(grep -E 'Total[[:space:]]+[0-9]+' build/test/$$name.log | tail -n 1); \
+	    echo "$$summary"; \
+	    passed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Passed") print $$(i+1)}'); \
+	    failed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Failed") print $$(i+1)}'); \
+	    if [ -z "$$passed" ] || [ -z "$$failed" ]; then passed=0; failed=1; fi; \
+	    if [ $$code -ne 0 ] && [ $$failed -eq 0 ]; then failed=1; fi; \
+	    for i in $$(seq 1 $$passed); do echo "passed $$name" >> build/test/results; done; \
+	    for i in $$(seq 1 $$failed); do echo "failed $$name" >> build/test/results; done; \
+	done
+	@passed=$$(grep -c '^passed' build/test/results || true); \
+	 failed=$$(grep -c '^failed' build/test/results || true); \
+	 echo "$$passed passed, $$failed failed"; \
+	 test $$failed -eq 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+* ==========================================================================
+* sevclk_core.spice        relaxation core: switches, Ct, hysteresis comparator
+* ==========================================================================
+
+.subckt sevclk_core VDDA VSS ENA ENAB VREF ICHG IDIS ITAIL VO START
+
+* --------------------------------------------------------------------------
+* Timing capacitor
+* --------------------------------------------------------------------------
+* six 29 x 29 um MIM plates, about 10 pF; bottom plate (c1) on VSS
+xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xct5 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xct6 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+* Ct held at VSS in power-down
+xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Charge and discharge switches
+* --------------------------------------------------------------------------
+* Both banks are steered, never cut off: a cut-off bank collapses its drain
+* to a rail and the step kicks the bank's gate line for several us.
+* VO low charges Ct, VO high discharges it.
+xsc  ct    VO  ICHG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscd dumpp vob ICHG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd  ct    VO  IDIS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdd dumpn vob IDIS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dump loads: a narrow NMOS diode and a wide PMOS diode sit near the ramp level
+xdpp dumpp dumpp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdpn dumpn dumpn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch drive; long devices limit the crowbar on the slow VO edge
+xvbp vob VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvbn vob VO VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Comparator bias
+* --------------------------------------------------------------------------
+* ITAIL into a diode; tail copies it 1:1
+xbd  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboff ITAIL ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Input pair
+* --------------------------------------------------------------------------
+* wide pair runs in weak inversion, so the window is 4/3 n kT/q
+xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* --------------------------------------------------------------------------
+* Four-transistor hysteresis cell, rH = 2
+* --------------------------------------------------------------------------
+xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --------------------------------------------------------------------------
+* Output devices
+* --------------------------------------------------------------------------
+* d2 side into a diode, mirrored against the d1 side: VO high when ct is high
+xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator idle in power-down: cell nodes up, VO low
+xpd1 d1 ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2 d2 ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd3 VO ENAB VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Start flag
+* --------------------------------------------------------------------------
+* set in power-down, cleared by the first VO high; static NOR latch
+xn1p n1x ENAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1q done START n1x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1a done ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1b done START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long devices on VO limit the crowbar while VO is slow
+xn2p n2x VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2q START done n2x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2a START VO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2b START done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Wire loads
+* --------------------------------------------------------------------------
+cwct  ct   VSS 10f
+cwd1  d1   VSS 2f
+cwd2  d2   VSS 2f
+.ends sevclk_core

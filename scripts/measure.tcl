@@ -1,0 +1,239 @@
+# ==========================================================================
+# measure.tcl              waveform and trim measurements for the benches
+# ==========================================================================
+
+namespace eval measure {}
+
+# A finite number: Tcl's own test lets NaN and Inf through
+proc measure::is_number {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[catch {expr {$value == $value && abs($value) < Inf}} finite]} { return 0 }
+    return $finite
+}
+
+# --------------------------------------------------------------------------
+# Readers
+# --------------------------------------------------------------------------
+# Table written by ngspice wrdata with wr_singlescale and wr_vecnames: one
+# header line, then rows of numbers. Returns a dict of column lists.
+proc measure::read_table {path names} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index {}
+    foreach name $names {
+        set column [lsearch -exact $header $name]
+        if {$column < 0} {
+            error "measure: $path has no column $name"
+        }
+        lappend index $column
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "measure: $path line $row has [llength $fields] fields, not [llength $header]"
+        }
+        foreach name $names column $index {
+            set value [lindex $fields $column]
+            if {![measure::is_number $value]} {
+                error "measure: $path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Figures printed as 'name = number' in a run log
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![measure::is_number $value]} {
+                error "measure: $path: $name = '$value' is not a number"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# --------------------------------------------------------------------------
+# Edges
+# --------------------------------------------------------------------------
+# Times where values cross level in the given direction, linearly interpolated
+proc measure::crossings {times values level edge} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: times and values differ in length"
+    }
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    set result {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {}} {
+            if {$edge eq "rise"} {
+                set crossed [expr {$previous_value < $level && $value >= $level}]
+            } else {
+                set crossed [expr {$previous_value > $level && $value <= $level}]
+            }
+            if {$crossed} {
+                set fraction [expr {($level - $previous_value) / double($value - $previous_value)}]
+                lappend result [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
+}
+
+# Median spacing of successive edges
+proc measure::period {edges} {
+    if {[llength $edges] < 3} {
+        error "measure: fewer than three edges, no period"
+    }
+    set spacings {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        lappend spacings [expr {$later - $earlier}]
+    }
+    set spacings [lsort -real $spacings]
+    return [lindex $spacings [expr {[llength $spacings] / 2}]]
+}
+
+# First edge at or after a time, or an error
+proc measure::first_after {edges time} {
+    foreach edge $edges {
+        if {$edge >= $time} { return $edge }
+    }
+    error "measure: no edge after $time"
+}
+
+# Number of edges in [from, to)
+proc measure::count_between {edges from to} {
+    set count 0
+    foreach edge $edges {
+        if {$edge >= $from && $edge < $to} { incr count }
+    }
+    return $count
+}
+
+# Time average of values over [from, to], trapezoidal on the sample points
+proc measure::average {times values from to} {
+    set area 0.0
+    set span 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $time > $from && $previous_time < $to} {
+            set start [expr {max($previous_time, $from)}]
+            set end   [expr {min($time, $to)}]
+            set slope [expr {($value - $previous_value) / double($time - $previous_time)}]
+            set v_start [expr {$previous_value + $slope * ($start - $previous_time)}]
+            set v_end   [expr {$previous_value + $slope * ($end - $previous_time)}]
+            set area [expr {$area + 0.5 * ($v_start + $v_end) * ($end - $start)}]
+            set span [expr {$span + $end - $start}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$span <= 0 || $span < 0.999 * ($to - $from)} {
+        error "measure: samples do not cover \[$from, $to\]"
+    }
+    return [expr {$area / $span}]
+}
+
+# --------------------------------------------------------------------------
+# Gated pulses
+# --------------------------------------------------------------------------
+# Widths of every gated pulse: each high pulse from a rise to the next fall,
+# and each low pulse between two high pulses of one burst. A gap longer
+# than 1.5 periods ends a burst and is no pulse.
+proc measure::gated_pulses {rises falls period} {
+    set widths {}
+    foreach rise $rises {
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise} { set fall $candidate; break }
+        }
+        if {$fall eq {}} {
+            error "measure: gated pulse at $rise never falls"
+        }
+        lappend widths [expr {$fall - $rise}]
+    }
+    foreach fall $falls {
+        foreach rise $rises {
+            if {$rise > $fall} {
+                if {$rise - $fall < 1.5 * $period} {
+                    lappend widths [expr {$rise - $fall}]
+                }
+                break
+            }
+        }
+    }
+    return $widths
+}
+
+# Shortest pulse as a share of the period, in percent
+proc measure::pulse_min_pct {widths period} {
+    if {[llength $widths] == 0} {
+        error "measure: no gated pulse"
+    }
+    set shortest [lindex [lsort -real $widths] 0]
+    return [expr {100.0 * $shortest / $period}]
+}
+
+# --------------------------------------------------------------------------
+# Trim
+# --------------------------------------------------------------------------
+# From the 16 code frequencies: the code nearest the target, its frequency,
+# the largest adjacent step and both ranges, as shares of f(code 8)
+proc measure::trim_figures {frequencies target} {
+    if {[llength $frequencies] != 16} {
+        error "measure: [llength $frequencies] trim frequencies, not 16"
+    }
+    foreach frequency $frequencies {
+        if {![measure::is_number $frequency] || $frequency <= 0} {
+            error "measure: trim frequency '$frequency' is not a positive number"
+        }
+    }
+    set centre [lindex $frequencies 8]
+    set best_code 0
+    set best_error Inf
+    set step_max 0.0
+    for {set code 0} {$code < 16} {incr code} {
+        set frequency [lindex $frequencies $code]
+        set error [expr {abs($frequency - $target)}]
+        if {$error < $best_error} {
+            set best_error $error
+            set best_code $code
+        }
+        if {$code > 0} {
+            set step [expr {abs($frequency - [lindex $frequencies $code-1]) / $centre * 100.0}]
+            if {$step > $step_max} { set step_max $step }
+        }
+    }
+    return [dict create \
+        trim_code      $best_code \
+        f_trim_khz     [lindex $frequencies $best_code] \
+        step_max_pct   $step_max \
+        range_dn_pct   [expr {($centre - [lindex $frequencies 0]) / $centre * 100.0}] \
+        range_up_pct   [expr {([lindex $frequencies 15] - $centre) / $centre * 100.0}]]
+}

@@ -1,0 +1,2 @@
+* A cell file with no subcircuits
+.param nokit=1
