@@ -44,7 +44,7 @@ vfix   vdd_fix 0 {vdd}
 vfena  fix_ena 0 {vdd}
 vfenab fix_enab 0 0
 vfref  fix_vref 0 0.7
-bfit   vdd_fix fix_itail i=153n*(273.15+temper)/300.15
+bfit   vdd_fix fix_itail i=306n*(273.15+temper)/300.15
 ifchg  vdd_fix fix_ichg 20n
 ifdis  fix_idis 0 20n
 xfix   vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core

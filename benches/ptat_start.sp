@@ -3,6 +3,7 @@ ptat_start: PTAT core start-up from the zero-current state
 * ptat_start.sp        PTAT core start-up, three sequences
 * ==========================================================================
 .option num_threads=1
+.option method=gear
 
 * Three copies of the block run side by side, one sequence each:
 *   1  EN rises at 20 us from the EN-low operating point

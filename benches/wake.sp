@@ -50,21 +50,21 @@ alter ven dc = $&vhigh
 
 let edges = 0
 while edges < 5
-  stop when v(clk) > vh
+  stop when v(clk) > $&vh
   resume
   delete all
   let t_rise = time[length(time)-1]
-  stop when v(clk) < vh
+  stop when v(clk) < $&vh
   resume
   delete all
   let edges = edges + 1
 end
 let period = 2*(time[length(time)-1] - t_rise)
-stop when v(clk) > vh
+stop when v(clk) > $&vh
 resume
 delete all
 let t_stop = time[length(time)-1] + 0.25*period
-stop when time > t_stop
+stop when time > $&t_stop
 resume
 delete all
 alter ven dc = 0
@@ -73,23 +73,23 @@ alter ven dc = 0
 * Enable 2, disabled in a low phase
 * ----------------------------------------------------------------------
 let t_stop = time[length(time)-1] + 40u
-stop when time > t_stop
+stop when time > $&t_stop
 resume
 delete all
 alter ven dc = $&vhigh
 
 let edges = 0
 while edges < 5
-  stop when v(clk) > vh
+  stop when v(clk) > $&vh
   resume
   delete all
-  stop when v(clk) < vh
+  stop when v(clk) < $&vh
   resume
   delete all
   let edges = edges + 1
 end
 let t_stop = time[length(time)-1] + 0.25*period
-stop when time > t_stop
+stop when time > $&t_stop
 resume
 delete all
 alter ven dc = 0
@@ -98,28 +98,31 @@ alter ven dc = 0
 * Enable 3, EN falling as CLKR starts to rise
 * ----------------------------------------------------------------------
 let t_stop = time[length(time)-1] + 40u
-stop when time > t_stop
+stop when time > $&t_stop
 resume
 delete all
 alter ven dc = $&vhigh
 
 let edges = 0
 while edges < 5
-  stop when v(clk) > vh
+  stop when v(clk) > $&vh
   resume
   delete all
-  stop when v(clk) < vh
+  stop when v(clk) < $&vh
   resume
   delete all
   let edges = edges + 1
 end
+stop when v(xdut.clkr) < 0.05
+resume
+delete all
 stop when v(xdut.clkr) > 0.05
 resume
 delete all
 alter ven dc = 0
 
 let t_stop = time[length(time)-1] + 40u
-stop when time > t_stop
+stop when time > $&t_stop
 resume
 delete all
 

@@ -10,6 +10,12 @@ wake gate alone on kit cells, three enable cycles
 .temp 27
 .option seed = 1
 
+* Tight charge and truncation tolerances
+* The kit cells carry no junction areas, so their inner nodes swing less charge than
+* the default chgtol of 10 fC. With the defaults and steps over 1 ns, flops captured
+* on the CLKR falling edge and the count ran a period early.
+.option trtol = 1 chgtol = 1e-18
+
 * ---------------------------------------------------------------------------
 * Supply and sources
 * ---------------------------------------------------------------------------
@@ -73,6 +79,7 @@ foreach c 1 2 3
 
   * every gated pulse, high and low, and edges that reach 10 % but not 90 %
   let pulses = 0
+  let after_fall = 0
   let short = 0
   let pulse_min = 100
   let t_first = -1
@@ -91,6 +98,9 @@ foreach c 1 2 3
     end
     if t_rise > 0
       let pulses = pulses + 1
+      if t_rise > t_en_down
+        let after_fall = after_fall + 1
+      end
       if t_first < 0
         let t_first = t_rise
       end
@@ -112,11 +122,17 @@ foreach c 1 2 3
   end
   let first_lag_ns = (t_first - t_clkr4) / 1n
   echo "pulses_$c = $&pulses"
+  echo "pulses_after_en_$c = $&after_fall"
   echo "runts_$c = $&short"
   echo "first_lag_ns_$c = $&first_lag_ns"
   echo "pulse_min_pct_$c = $&pulse_min"
   if t_first < 0 or abs(first_lag_ns) > 2
     echo "FAIL cycle $c: first CLK edge is not on CLKR's fourth rising edge"
+    let errors = errors + 1
+  end
+  * one gated edge follows EN's fall, or two if EN fell inside sync1's window
+  if after_fall < 1 or after_fall > 2 or (after_fall = 2 and $c < 3)
+    echo "FAIL cycle $c: $&after_fall gated edges after EN fell"
     let errors = errors + 1
   end
   if pulse_min < 40 or short > 0
@@ -137,6 +153,16 @@ foreach c 1 2 3
     echo "FAIL cycle $c: gate or ENA never falls"
     let errors = errors + 1
   else
+    * ENA falls on the CLKR rising edge that clears sync2
+    let t_clear = -1
+    let n_clear = after_fall + 1
+    meas tran t_clear when v(clkr)=$&half rise=$&n_clear from=$&t_en_down to=$&w1
+    let ena_after_clear_ns = (t_ena - t_clear) / 1n
+    echo "ena_after_clkr_ns_$c = $&ena_after_clear_ns"
+    if t_clear < 0 or abs(ena_after_clear_ns) > 5
+      echo "FAIL cycle $c: ENA does not fall on the CLKR edge that clears sync2"
+      let errors = errors + 1
+    end
     let quiet_from = t_ena + 10n
     meas tran clk_after max v(clk) from=$&quiet_from to=$&w1
     let ena_after_en_us = (t_ena - t_en_down) / 1u
@@ -177,5 +203,8 @@ if i_run > 0 or i_idle > 0 or i_static > 0 or idd_run_na > 50
 end
 
 echo "failures = $&errors"
+if errors > 0
+  quit 1
+end
 .endc
 .end

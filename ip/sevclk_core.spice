@@ -7,13 +7,12 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* six 29 x 29 um MIM plates, about 10 pF; bottom plate (c1) on VSS
-xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xct5 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xct6 ct VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* four 23.8 x 23.8 um MIM plates, about 4.6 pF, centre code 8 on 100 kHz with
+* 4 td, nearly half the period, included; bottom plate (c1) on VSS
+xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -33,9 +32,9 @@ xsdd dumpn vob IDIS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd
 xdpp dumpp dumpp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdpn dumpn dumpn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* switch drive; long devices limit the crowbar on the slow VO edge
-xvbp vob VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvbn vob VO VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch drive
+xvbp vob VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvbn vob VO VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Comparator bias
@@ -55,19 +54,22 @@ xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * --------------------------------------------------------------------------
 * Four-transistor hysteresis cell, rH = 2
 * --------------------------------------------------------------------------
-xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 um2 units: the window goes as ln(rH), so the units' mismatch sets most
+* of the frequency spread
+xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --------------------------------------------------------------------------
 * Output devices
 * --------------------------------------------------------------------------
-* d2 side into a diode, mirrored against the d1 side: VO high when ct is high
-xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* d2 side into a diode, mirrored against the d1 side: VO high when ct is high.
+* Twice the cell current, so VO slews in about 0.15 us into its 15 fF.
+xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator idle in power-down: cell nodes up, VO low
 xpd1 d1 ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -82,10 +84,11 @@ xn1p n1x ENAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xn1q done START n1x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1a done ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1b done START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long devices on VO limit the crowbar while VO is slow
-xn2p n2x VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum devices on VO keep its load small; once done is high they draw
+* nothing as VO toggles
+xn2p n2x VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2q START done n2x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2a START VO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2a START VO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2b START done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------

@@ -11,10 +11,21 @@ xenp  ENAB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 p
 xenn  ENAB ENA VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * power-down clamps
-xoffp VBP    ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffs stage1 ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffa alive  ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffr VREF   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp  VBP      ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffs  stage1   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffm  mirror   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffr  VREF     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Empty the pair's tail well and both emitters as well. Charge left on them
+* after a short EN-low pulse reads as a large input error at restart and
+* drives the amplifier against the start-up.
+xofft  tail     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffe1 emit1    ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffe2 rtop     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Presets notready high. Short and wide, so that its off leakage also
+* holds notready high when nothing else drives it (supply ramp, dead core).
+xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * PTAT core
@@ -55,76 +66,49 @@ xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0
 xin1 mirror emit1 tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror load at 4.5 nA a finger, the density of the output device
+* long mirror load for low offset
 xld1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage into an 8-unit diode, 36 nA
-xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Second stage at 108 nA into a 24-unit diode. The diode current sets the
+* VBP pole against about 170 unit gates. The driver is short to keep stage1
+* light, and its density offset is divided by the first-stage gain.
+xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Miller capacitor, about 2 pF
-xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Miller capacitor, about 0.5 pF
+xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Keep the amplifier output on its own net up to this poly link, so that
 * the loop bench can open it and insert its probe.
 xlink drive VBP sky130_fd_pr__res_generic_po w=1 l=0.5
 
 * --------------------------------------------------------------------------
-* Replica pair
-* --------------------------------------------------------------------------
-* A second pair on the core nodes balances only once I*R reaches dVBE.
-xdtail sense   VBP     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdin1  sensed  emit1   sense sense sky130_fd_pr__pfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin2  forward rtop    sense sense sky130_fd_pr__pfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdsn   sensed  sensed  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdfw   forward forward VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Feedforward to the amplifier output at four times the replica's R side.
-* Below design it sinks more than the output diode carries, so VBP cannot
-* drift up while stage1 recovers from an overshoot.
-xfwd   drive   forward VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4 mult=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* --------------------------------------------------------------------------
 * Ready detector
 * --------------------------------------------------------------------------
-* notready falls once the replica's emitter side carries a third of its tail
-xrdyp  notready VBP    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdyn  notready sensed VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* One unit against a third-scale copy of the mirror side of the pair. The
+* copy wins once that side carries a third of the tail, which happens only
+* when I*R is close to dVBE (core current above about half its design value).
+xrdyp notready VBP    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyn notready mirror VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=8    ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* alive: one unit into four stacked diodes, near VDDA once the core runs;
-* the replica has no tail in the dead state, so RDY needs this as well
-xalive alive  VBP    VDDA   VDDA sky130_fd_pr__pfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdia3  alive  alive  alive3 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdia2  alive3 alive3 alive2 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdia1  alive2 alive2 alive1 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdia0  alive1 alive1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-xdeadp dead alive VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdeadn dead alive VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* RDY = nor(dead, notready)
-xnorp1 norstack dead     VDDA     VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnorp2 RDY      notready norstack VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnorn1 RDY      dead     VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnorn2 RDY      notready VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inverter with a low threshold, so RDY rises only after the clamp below has let go
+xinvp RDY      notready VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvn RDY      notready VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Start-up
 * --------------------------------------------------------------------------
-* Charges stage1 while RDY is low, so no zero-current point exists. The
-* Miller capacitor turns this into a VBP ramp. The stack gives about 100 nA
-* at any VBP; the device from VBP adds a fast pull while VBP is near VDDA.
-xkick5 kick5  RDY  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick4 kick4  RDY  kick5 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick3 kick3  RDY  kick4 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick2 kick2  RDY  kick3 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick1 kick1  RDY  kick2 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick0 kicks  RDY  kick1 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkickv kicks  RDY  VBP   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* open in power-down, where stage1 is clamped
-xkicke stage1 ENAB kicks VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* While RDY is low, a bounded current into a diode sets a clamp level, and
+* the pass device holds stage1 at it. The driver then sinks about 0.75 times
+* the start current, a few times the design value, so VBP slews down
+* without stage1 running away. The pass device opens as notready falls,
+* before RDY rises, so the release is regenerative.
+xkick2 kick1 RDY  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkick1 kicks RDY  kick1 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkicke kick  ENAB kicks VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd    kick  kick VSS   VSS  sky130_fd_pr__nfet_01v8 w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass  kick  notready stage1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * VREF

@@ -44,8 +44,8 @@ xgn3 vbn on3 gn3 VDDA VSS sevclk_trim_nswitch
 * Discharge reference
 * --------------------------------------------------------------------------
 * four units into a four-unit diode give VBN for unit sinks of Iu
-xrefp vbn  VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn vbn  vbn VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefp vbn  VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefn vbn  vbn VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp VBN in power-down
 xrefoff vbn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -53,14 +53,14 @@ xrefoff vbn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * Charge bank: 26 fixed units and 1, 2, 4, 8 switched units
 * --------------------------------------------------------------------------
 * fixed units carry 26 Iu; unit pfet w=1 l=8 matches the core mirror
-xcf  ICHG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc0  ICHG gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1  ICHG gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2  ICHG gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3  ICHG gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcf  ICHG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=26 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0  ICHG gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=1 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1  ICHG gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2  ICHG gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3  ICHG gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start boost, about 10 Itune: W/L of 340 units at the shortest L that still mirrors
-xcs  boost VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=21.25 l=1 m=2 ad=6.2 as=6.2 pd=43 ps=43
+xcs  boost VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=21.25 l=1 mult=2 m=2 ad=6.2 as=6.2 pd=43 ps=43
 xcss ICHG startb boost VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xstp startb START VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstn startb START VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -68,21 +68,22 @@ xstn startb START VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 * --------------------------------------------------------------------------
 * Discharge bank
 * --------------------------------------------------------------------------
-xdf  IDIS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd0  IDIS gn0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1  IDIS gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2  IDIS gn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdf  IDIS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=26 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0  IDIS gn0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=1 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1  IDIS gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2  IDIS gn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=4 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Comparator bias copy
 * --------------------------------------------------------------------------
-* ITAIL = (26 + code) Iu, so the comparator delay scales with 1/Itune
-xtf  ITAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0  ITAIL gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1  ITAIL gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2  ITAIL gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3  ITAIL gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ITAIL = 2 (26 + code) Iu, so the comparator delay scales with 1/Itune;
+* twice Itune keeps td near a tenth of the period with 8 um2 cell devices
+xtf  ITAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=52 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0  ITAIL gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1  ITAIL gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2  ITAIL gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3  ITAIL gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate-line wiring
 cvbn vbn VSS 5f

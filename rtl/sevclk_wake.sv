@@ -10,22 +10,34 @@ module sevclk_wake (
   output logic ENA
 );
 
-  logic sync1, sync2, count, gate, clear_n;
+  logic sync1, sync2, count, open, gate, clear_n;
 
-  // Analog enable and clear
-  // EN may clear the count directly only while the gate is closed. While it is open,
-  // the fall of EN goes through the synchroniser, or a late fall would cut a pulse.
-  assign ENA     = EN | gate;
-  assign clear_n = RDY & ENA;
+  // Analog enable and first-stage clear
+  // sync2 is high whenever the gate is open, except after a clear by RDY, so it stands
+  // in for the gate in the clear. That keeps the latch out of the clear path and
+  // leaves no loop for a simulator step to flip.
+  assign ENA     = EN | gate | sync2;
+  assign clear_n = RDY & (EN | sync2);
 
   // Synchroniser and count
+  // EN clears only the first stage, and only once sync2 is low. Clearing the count
+  // from EN would let a fall just before a CLKR rising edge close the latch as it
+  // shuts and cut a pulse.
   always_ff @(posedge CLKR or negedge clear_n)
-    if (!clear_n) {sync1, sync2, count} <= 3'b000;
-    else          {sync1, sync2, count} <= {EN, sync1, sync2};
+    if (!clear_n) sync1 <= 1'b0;
+    else          sync1 <= EN;
+
+  always_ff @(posedge CLKR or negedge RDY)
+    if (!RDY) {sync2, count} <= 2'b00;
+    else      {sync2, count} <= {sync1, sync2};
 
   // Clock gate, transparent while CLKR is low
+  // sync1 closes the gate. It is sampled half a period after its edge, so it has
+  // settled however close to CLKR's edge EN fell.
+  assign open = sync1 & sync2 & count;
+
   always_latch
-    if (!CLKR) gate <= sync2 & count;
+    if (!CLKR) gate <= open;
 
   assign CLK = CLKR & gate;
 

@@ -38,6 +38,10 @@ splitnets -ports
 opt_clean -purge
 
 # Check and write
+# The gate must come out as one transparent-low latch, with nothing left unmapped.
 check -assert
+select -assert-none t:\$*
+select -assert-count 1 t:sky130_fd_sc_hd__dlxtn_1
+select -assert-count 3 t:sky130_fd_sc_hd__dfrtp_1
 tee -o build/sevclk_wake.stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $output

@@ -2,13 +2,6 @@
 # ============================================================================
 # spice_by_pin.tcl    mapped Verilog netlist to SPICE, by pin name
 # ============================================================================
-#
-# usage: tclsh scripts/spice_by_pin.tcl ?-top NAME? ?-ports LIST? ?-power NET?
-#            ?-ground NET? NETLIST.v CELLS.spice OUTPUT.spice
-#
-# Every instance is written with its pins in the order of the cell's .subckt line
-# in CELLS.spice. VPWR and VPB go to the power net, VGND and VNB to the ground net.
-# The output is written whole or not at all.
 
 package require Tcl 8.6
 

@@ -1,0 +1,114 @@
+.. ==========================================================================
+.. design_review.rst       failing cases found in the sevclk plan
+.. ==========================================================================
+
+==========================
+sevclk Design Review Table
+==========================
+
+1. Scope
+========
+
+The plan was worked through by readers who had only the specification and the
+plan, each hunting one kind of fault with concrete cases: ordinary operation,
+limits and mode changes, and budgets. They worked by hand calculation from the
+kit's model files. Each finding below was accepted and the plan changed before
+circuit work started. A second reading of the plan added case W1.
+
+2. Findings
+===========
+
+The table lists each failing case, its severity, the fix taken, and the bench
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A four-transistor cell matched for the mismatch budget has 0.1 to
+       0.5 pF nodes, so on a 10 mV/us ramp the comparator delay td is 0.5 to
+       2 us. With a fixed comparator bias td does not follow the code, code 15
+       falls short of +20 %, and code 8 lands far below 100 kHz.
+     - Breaks trim range, centre and model agreement
+     - Comparator tail and output devices run from ITAIL, a copy of the
+       trimmed bank, so td scales with 1/Itune. Code 8 is centred on the
+       simulated period, td included.
+     - ``osc`` prints td. ``trim`` prints td at codes 0, 8 and 15 and the
+       range at every corner.
+   * - R2
+     - Trim switches in the unit drains add about 1 fF a unit to the charge
+       node, which moves the period by a code-dependent amount and makes the
+       largest step 3.2 % at the fast corner.
+     - Breaks trim step at fast
+     - Units are switched at their gates. Itune = (26 + code) Iu, so one step
+       is 1/34 of code 8.
+     - ``trim`` at every corner.
+   * - R3
+     - In power-down VREF collapses and Ct leaks to VSS. The first ramp to
+       the window takes up to 148 us at slow, and the first gated edge comes
+       after 150 us.
+     - Breaks wake time
+     - Ct is clamped to VSS in power-down. START adds about 10 Itune to the
+       charge path until the first comparator decision.
+     - ``wake`` from the EN-low operating point, no initial condition on Ct,
+       at every corner.
+   * - R4
+     - EN falling 0.5 us after a gated rising edge, with the gate cleared at
+       once, leaves a 5 % pulse.
+     - Breaks pulse minimum
+     - The gate is a latch that changes only while CLKR is low. ENA is held
+       until the gate has closed.
+     - ``wake`` disables once in a high phase and once in a low phase and
+       takes every gated pulse.
+   * - R5
+     - A start-up bench that begins with every node at 0 V starts the PTAT
+       core without its start-up branch, so it cannot fail.
+     - Start-up untested
+     - The start-up branch acts in DC. ``ptat_start`` runs three sequences
+       from the dead state with VBP at VDDA, and ``ptat_loop`` voids its run
+       when the core current is off design by more than 20 %.
+     - ``ptat_start`` at every corner, and the planted fault that opens the
+       start-up branch.
+   * - R6
+     - With EN tied high during a supply ramp, the flops power up in any
+       state and CLK can follow CLKR while the core is still starting.
+     - Breaks release on the fourth edge
+     - RDY from the PTAT core clears the synchroniser and the count while
+       the core current is below half its design value.
+     - Project row ``wake_ramp_early`` at slow and fast.
+   * - R7
+     - At slow, the PTAT amplifier's input pair tail has 80 to 150 mV with
+       standard-threshold devices, short of what it needs.
+     - Margin, threatens drift and phase margin at slow
+     - ``pfet_01v8_lvt`` pair and tail, wells at the pair's source.
+     - ``ptat_loop`` prints the tail headroom. ``drift`` at slow.
+   * - R8
+     - A starved last stage gives 0.29 us CLKR edges, and each kit clock pin
+       then draws about 0.55 uA.
+     - Breaks running current
+     - The output stage ends in one unstarved inverter driven by a sharp
+       edge.
+     - ``osc`` prints VDDA and VDDD currents apart and the CLKR edges.
+   * - R9
+     - About 200 transistor-level transients at 1 ns steps would take the
+       CI run past its time limit.
+     - CI time
+     - Short transients from a known state, 20 ns steps with interpolated
+       crossings, and one transient for all 16 trim codes.
+     - The CI run is timed, and the README lists each bench's time.
+   * - W1
+     - EN falls within about a nanosecond before CLKR rises while the gate is
+       open. A direct clear of the count makes the latch input fall as the
+       latch closes, and CLK gives a runt pulse of a nanosecond or less.
+     - Breaks pulse minimum
+     - EN clears only the first synchroniser stage, and only once ENA is
+       low. While the gate is open, the fall of EN passes through the CLKR
+       synchroniser.
+     - ``wake`` disables a third time with EN falling as CLKR starts to
+       rise.
