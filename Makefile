@@ -21,7 +21,7 @@ build/sevclk_wake.v: rtl/sevclk_wake.sv rtl/synth.tcl
 	yosys -q -l build/synth.log -c rtl/synth.tcl
 
 build/sevclk_wake.spice: build/sevclk_wake.v scripts/spice_by_pin.tcl
-	tclsh scripts/spice_by_pin.tcl build/sevclk_wake.v $(KIT_CELLS) $@
+	tclsh scripts/spice_by_pin.tcl -ports "EN RDY CLKR CLK ENA" build/sevclk_wake.v $(KIT_CELLS) $@
 
 # --------------------------------------------------------------------------
 # Main job: the whole circuit at typical

@@ -37,9 +37,10 @@ save v(xdut.clkr)
 * at the corner's temperature and supply
 tran 20n 130u
 let vh = 0.5*@vdda[dc]
-meas tran tp1 when v(xdut.clkr)=vh rise=3
-meas tran tp2 when v(xdut.clkr)=vh rise=6
+meas tran tp1 when v(xdut.clkr)=vh rise=1 from=60u
+meas tran tp2 when v(xdut.clkr)=vh rise=4 from=60u
 let f_point = 3/(tp2-tp1)/1e3
+set f_point_text = "$&f_point"
 destroy all
 
 * the same process corner at 27 C and 1.8 V
@@ -49,10 +50,11 @@ alter vddd dc = 1.8
 alter vt3 dc = 1.8
 alter ven pwl = [ 0 0 2u 0 2.01u 1.8 ]
 tran 20n 130u
-meas tran tr1 when v(xdut.clkr)=0.9 rise=3
-meas tran tr2 when v(xdut.clkr)=0.9 rise=6
+meas tran tr1 when v(xdut.clkr)=0.9 rise=1 from=60u
+meas tran tr2 when v(xdut.clkr)=0.9 rise=4 from=60u
 let f_ref = 3/(tr2-tr1)/1e3
 
+let f_point = $f_point_text
 let f_dev_pct = 100*(f_point - f_ref)/f_ref
 echo "f_point_khz = $&f_point"
 echo "f_ref_khz = $&f_ref"

@@ -39,7 +39,7 @@ cload  clk 0 10f
 * --------------------------------------------------------------------------
 * A second core, charged and discharged at 20 nA, ramps at 2 mV/us between
 * its static thresholds with about 1 mV of its own overshoot. Its tail takes
-* the design ITAIL at code 8, 34 Iu.
+* the design ITAIL at code 8, 68 Iu.
 vfix   vdd_fix 0 {vdd}
 vfena  fix_ena 0 {vdd}
 vfenab fix_enab 0 0
@@ -57,10 +57,10 @@ set num_threads=1
 save v(clk) v(xdut.clkr) v(xdut.xcore.ct) v(xdut.vo) i(vdda) i(vddd) v(xfix.ct)
 tran 20n 220u
 
-* gated clock over four periods after the gate has settled
+* gated clock over four periods once the core has settled
 let vh = 0.5*@vdda[dc]
-meas tran tc1 when v(clk)=vh rise=3
-meas tran tc2 when v(clk)=vh rise=7
+meas tran tc1 when v(clk)=vh rise=1 from=80u
+meas tran tc2 when v(clk)=vh rise=5 from=80u
 let f_khz = 4/(tc2-tc1)/1e3
 
 * supply currents over the same periods
@@ -73,9 +73,9 @@ let idd_ua = idda_ua + iddd_ua
 * ramp amplitude and the charge and discharge times of one period
 meas tran ct_max max v(xdut.xcore.ct) from=tc1 to=tc2
 meas tran ct_min min v(xdut.xcore.ct) from=tc1 to=tc2
-meas tran vo_up   when v(xdut.vo)=vh rise=4
-meas tran vo_down when v(xdut.vo)=vh fall=4
-meas tran vo_next when v(xdut.vo)=vh rise=5
+meas tran vo_up   when v(xdut.vo)=vh rise=1 from=tc1
+meas tran vo_down when v(xdut.vo)=vh fall=1 from=vo_up
+meas tran vo_next when v(xdut.vo)=vh rise=1 from=vo_down
 let t_dis = vo_down - vo_up
 let t_chg = vo_next - vo_down
 
@@ -88,12 +88,13 @@ let td_us = (vpp - (win_hi - win_lo))/(vpp/t_chg + vpp/t_dis)*1e6
 let duty_pct = 100*t_dis/(t_dis + t_chg)
 
 * CLKR edges, 10 to 90 percent
+let t_edge = tc1 + 2u
 let v10 = 0.1*@vdda[dc]
 let v90 = 0.9*@vdda[dc]
-meas tran r10 when v(xdut.clkr)=v10 rise=5
-meas tran r90 when v(xdut.clkr)=v90 rise=5
-meas tran f90 when v(xdut.clkr)=v90 fall=5
-meas tran f10 when v(xdut.clkr)=v10 fall=5
+meas tran r10 when v(xdut.clkr)=v10 rise=1 from=t_edge
+meas tran r90 when v(xdut.clkr)=v90 rise=1 from=t_edge
+meas tran f90 when v(xdut.clkr)=v90 fall=1 from=t_edge
+meas tran f10 when v(xdut.clkr)=v10 fall=1 from=t_edge
 let clkr_rise_ns = (r90 - r10)*1e9
 let clkr_fall_ns = (f10 - f90)*1e9
 

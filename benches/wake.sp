@@ -121,7 +121,7 @@ resume
 delete all
 alter ven dc = 0
 
-let t_stop = time[length(time)-1] + 40u
+let t_stop = time[length(time)-1] + 60u
 stop when time > $&t_stop
 resume
 delete all

@@ -24,7 +24,8 @@ wake gate alone on kit cells, three enable cycles
 vddd   vddd     0   {vdd}
 vclkr  clkr_src 0   pulse(0 {vdd} 5u 6.25n 6.25n 4.99375u 10u)
 rclkr  clkr_src clkr 1k
-vrdy   rdy      0   {vdd}
+* RDY low for the first microsecond clears whatever state the operating point left
+vrdy   rdy      0   pwl(0 0 1u 0 1.01u {vdd})
 
 * EN: cycle 1 falls in a high phase (127.5 us), cycle 2 in a low phase (312 us),
 * cycle 3 with its 50 % point 1 ns ahead of CLKR's at 515.003125 us

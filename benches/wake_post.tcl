@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 set data [measure::read_table [file join $env(SIGNOFF_DIR) wake.dat] \
-    {time v(clk) v(xdut.clkr) v(en) v(xdut.ena) i(vdda)}]
+    {time v(clk) v(xdut.clkr) v(en) v(xdut.ena) v(xdut.rdy) i(vdda)}]
 set time  [dict get $data time]
 set vdd   [lindex [lsort -real [dict get $data v(xdut.ena)]] end]
 set level [expr {$vdd / 2.0}]
@@ -15,6 +15,7 @@ set clkr_rise [measure::crossings $time [dict get $data v(xdut.clkr)] $level ris
 set en_rise   [measure::crossings $time [dict get $data v(en)] $level rise]
 set en_fall   [measure::crossings $time [dict get $data v(en)] $level fall]
 set ena_fall  [measure::crossings $time [dict get $data v(xdut.ena)] $level fall]
+set rdy_rise  [measure::crossings $time [dict get $data v(xdut.rdy)] $level rise]
 if {[llength $en_rise] != 3 || [llength $en_fall] != 3 || [llength $ena_fall] != 3} {
     error "wake: expected three enables, found [llength $en_rise] EN rises,\
         [llength $en_fall] EN falls and [llength $ena_fall] ENA falls"
@@ -22,14 +23,16 @@ if {[llength $en_rise] != 3 || [llength $en_fall] != 3 || [llength $ena_fall] !=
 set period [measure::period $clkr_rise]
 
 # --------------------------------------------------------------------------
-# Wake time and the CLKR edge that opens the gate
+# Wake time, and which CLKR edge after EN and RDY opens the gate
 # --------------------------------------------------------------------------
 set t_first {}
 set first_index {}
 foreach rise $en_rise {
     set first [measure::first_after $clk_rise $rise]
+    set enable [expr {max($rise, [measure::first_after $rdy_rise $rise])}]
     lappend t_first [expr {($first - $rise) * 1e6}]
-    lappend first_index [expr {[measure::count_between $clkr_rise $rise $first] + 1}]
+    # the CLKR edge that carries the first CLK edge leads it by a gate delay
+    lappend first_index [measure::count_between $clkr_rise $enable [expr {$first + 0.1 * $period}]]
 }
 
 # --------------------------------------------------------------------------

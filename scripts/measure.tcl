@@ -155,7 +155,7 @@ proc measure::average {times values from to} {
         set previous_value $value
     }
     if {$span <= 0 || $span < 0.999 * ($to - $from)} {
-        error "measure: samples do not cover \[$from, $to\]"
+        error [format "measure: samples do not cover %g to %g" $from $to]
     }
     return [expr {$area / $span}]
 }

@@ -404,9 +404,8 @@ proc spice_by_pin::convert {netlist_path cells_path top port_order power ground}
     set ports  [dict get $module ports]
 
     # port order
-    if {$port_order eq ""} {
-        set port_order $ports
-    }
+    # The order is always given, because Yosys writes the ports in an order of its own
+    # and the parent instantiates the subcircuit by position.
     if {[lsort $port_order] ne [lsort $ports] || [llength [lsort -unique $port_order]] != [llength $port_order]} {
         fail "-ports {$port_order} does not match the ports of $name: {$ports}"
     }
@@ -507,7 +506,7 @@ proc spice_by_pin::write_atomic {path text} {
 # ----------------------------------------------------------------------------
 
 proc spice_by_pin::main {arguments} {
-    set usage "usage: spice_by_pin.tcl ?-top NAME? ?-ports LIST? ?-power NET? ?-ground NET? NETLIST.v CELLS.spice OUTPUT.spice"
+    set usage "usage: spice_by_pin.tcl -ports LIST ?-top NAME? ?-power NET? ?-ground NET? NETLIST.v CELLS.spice OUTPUT.spice"
     set options [dict create -top "" -ports "" -power VDDD -ground VSS]
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
@@ -516,7 +515,7 @@ proc spice_by_pin::main {arguments} {
         }
         dict set options $option $value
     }
-    if {[llength $arguments] != 3} {
+    if {[llength $arguments] != 3 || [dict get $options -ports] eq ""} {
         fail $usage
     }
     lassign $arguments netlist cells output
