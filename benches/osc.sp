@@ -39,12 +39,12 @@ cload  clk 0 10f
 * --------------------------------------------------------------------------
 * A second core, charged and discharged at 20 nA, ramps at 2 mV/us between
 * its static thresholds with about 1 mV of its own overshoot. Its tail takes
-* the design ITAIL at code 8, 68 Iu.
+* the design ITAIL at code 8, 76 Iu.
 vfix   vdd_fix 0 {vdd}
 vfena  fix_ena 0 {vdd}
 vfenab fix_enab 0 0
 vfref  fix_vref 0 0.7
-bfit   vdd_fix fix_itail i=306n*(273.15+temper)/300.15
+bfit   vdd_fix fix_itail i=342n*(273.15+temper)/300.15
 ifchg  vdd_fix fix_ichg 20n
 ifdis  fix_idis 0 20n
 xfix   vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core

@@ -75,13 +75,12 @@ if iop1 > 0.01 * idesign
   echo "ERROR: sequence 1 does not start from zero current"
   quit 1
 end
-if iop3 < low
-  echo "ERROR: sequence 3 bias point is not the running one"
-  quit 1
-end
-if iop3 > high
-  echo "ERROR: sequence 3 bias point is not the running one"
-  quit 1
+* The nodeset only suggests the running point. With a working start-up it
+* is the only one; without, the operating point may be the dead state, and
+* then the core was never running before the pulse.
+let running3 = (iop3 ge low) and (iop3 le high)
+if running3 = 0
+  echo "sequence 3 bias point is not the running one"
 end
 let vsupply = v(vdd1)
 
@@ -171,6 +170,9 @@ if cross3 > 0
   echo "t_start3_us = $&t_start3_us"
 end
 if ok3 = 0
+  let started = 0
+end
+if op1.running3 = 0
   let started = 0
 end
 

@@ -50,12 +50,12 @@ ifchg0  vdd_fix fix_ichg0 20n
 ifdis0  fix_idis0 0 20n
 xfix0   vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg0 fix_idis0 fix_itail0 fix_vo0 fix_start0 sevclk_core
 
-bfit8   vdd_fix fix_itail8 i=68*4.5n*(273.15+temper)/300.15
+bfit8   vdd_fix fix_itail8 i=76*4.5n*(273.15+temper)/300.15
 ifchg8  vdd_fix fix_ichg8 20n
 ifdis8  fix_idis8 0 20n
 xfix8   vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg8 fix_idis8 fix_itail8 fix_vo8 fix_start8 sevclk_core
 
-bfit15  vdd_fix fix_itail15 i=82*4.5n*(273.15+temper)/300.15
+bfit15  vdd_fix fix_itail15 i=97*4.5n*(273.15+temper)/300.15
 ifchg15 vdd_fix fix_ichg15 20n
 ifdis15 fix_idis15 0 20n
 xfix15  vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg15 fix_idis15 fix_itail15 fix_vo15 fix_start15 sevclk_core
@@ -71,13 +71,15 @@ let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
-* One transient: the core settles for 60 us, then each code holds 60 us
+* One transient: the core settles for 60 us, then each code holds 60 us.
+* A code change dumps the switched gate lines' charge onto VBP, so each
+* code is measured over its last 35 us.
 * ----------------------------------------------------------------------
 let settle = 60u
 let hold = 60u
 let code = 0
 stop when time > $&settle
-tran 20n 1.04m
+tran 20n 1.02m
 while code < 16
   delete all
   let bit3 = floor(code/8)
@@ -97,11 +99,11 @@ while code < 16
 end
 
 * ----------------------------------------------------------------------
-* Frequency in the last 45 us of each code
+* Frequency in the last 35 us of each code
 * ----------------------------------------------------------------------
 let code = 0
 while code < 16
-  let t_from = settle + hold*code + 15u
+  let t_from = settle + hold*code + 25u
   meas tran tk1 when v(xdut.clkr)=vh rise=1 from=$&t_from
   meas tran tk3 when v(xdut.clkr)=vh rise=3 from=$&t_from
   let f = 2/(tk3 - tk1)/1e3
@@ -122,8 +124,8 @@ let window0  = win0_hi - win0_lo
 let window8  = win8_hi - win8_lo
 let window15 = win15_hi - win15_lo
 
-let t_from = settle + 15u
-let t_to = t_from + 45u
+let t_from = settle + 25u
+let t_to = t_from + 35u
 meas tran ct0_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct0_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up0   when v(xdut.vo)=vh rise=1 from=$&t_from
@@ -132,8 +134,8 @@ meas tran next0 when v(xdut.vo)=vh rise=1 from=$&down0
 let vpp = ct0_max - ct0_min
 let td_code_0 = (vpp - window0)/(vpp/(next0 - down0) + vpp/(down0 - up0))*1e6
 
-let t_from = settle + hold*8 + 15u
-let t_to = t_from + 45u
+let t_from = settle + hold*8 + 25u
+let t_to = t_from + 35u
 meas tran ct8_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct8_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up8   when v(xdut.vo)=vh rise=1 from=$&t_from
@@ -142,8 +144,8 @@ meas tran next8 when v(xdut.vo)=vh rise=1 from=$&down8
 let vpp = ct8_max - ct8_min
 let td_code_8 = (vpp - window8)/(vpp/(next8 - down8) + vpp/(down8 - up8))*1e6
 
-let t_from = settle + hold*15 + 15u
-let t_to = t_from + 45u
+let t_from = settle + hold*15 + 25u
+let t_to = t_from + 35u
 meas tran ct15_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct15_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up15   when v(xdut.vo)=vh rise=1 from=$&t_from

@@ -7,12 +7,12 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* four 23.8 x 23.8 um MIM plates, about 4.6 pF, centre code 8 on 100 kHz with
+* four 24.6 x 24.6 um MIM plates, about 4.9 pF, centre code 8 on 100 kHz with
 * 4 td, nearly half the period, included; bottom plate (c1) on VSS
-xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
