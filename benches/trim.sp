@@ -71,15 +71,15 @@ let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
-* One transient: the core settles for 60 us, then each code holds 60 us.
+* One transient: the core settles for 100 us, then each code holds 75 us.
 * A code change dumps the switched gate lines' charge onto VBP, so each
-* code is measured over its last 35 us.
+* code is measured over three periods from 25 us after the change.
 * ----------------------------------------------------------------------
-let settle = 60u
-let hold = 60u
+let settle = 100u
+let hold = 75u
 let code = 0
 stop when time > $&settle
-tran 20n 1.02m
+tran 20n 1.3m
 while code < 16
   delete all
   let bit3 = floor(code/8)
@@ -99,14 +99,14 @@ while code < 16
 end
 
 * ----------------------------------------------------------------------
-* Frequency in the last 35 us of each code
+* Frequency over three periods of each code
 * ----------------------------------------------------------------------
 let code = 0
 while code < 16
   let t_from = settle + hold*code + 25u
   meas tran tk1 when v(xdut.clkr)=vh rise=1 from=$&t_from
-  meas tran tk3 when v(xdut.clkr)=vh rise=3 from=$&t_from
-  let f = 2/(tk3 - tk1)/1e3
+  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=$&t_from
+  let f = 3/(tk4 - tk1)/1e3
   echo "f_code_$&code = $&f"
   let code = code + 1
 end
@@ -125,7 +125,7 @@ let window8  = win8_hi - win8_lo
 let window15 = win15_hi - win15_lo
 
 let t_from = settle + 25u
-let t_to = t_from + 35u
+let t_to = t_from + 45u
 meas tran ct0_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct0_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up0   when v(xdut.vo)=vh rise=1 from=$&t_from
@@ -135,7 +135,7 @@ let vpp = ct0_max - ct0_min
 let td_code_0 = (vpp - window0)/(vpp/(next0 - down0) + vpp/(down0 - up0))*1e6
 
 let t_from = settle + hold*8 + 25u
-let t_to = t_from + 35u
+let t_to = t_from + 45u
 meas tran ct8_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct8_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up8   when v(xdut.vo)=vh rise=1 from=$&t_from
@@ -145,7 +145,7 @@ let vpp = ct8_max - ct8_min
 let td_code_8 = (vpp - window8)/(vpp/(next8 - down8) + vpp/(down8 - up8))*1e6
 
 let t_from = settle + hold*15 + 25u
-let t_to = t_from + 35u
+let t_to = t_from + 45u
 meas tran ct15_max max v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran ct15_min min v(xdut.xcore.ct) from=$&t_from to=$&t_to
 meas tran up15   when v(xdut.vo)=vh rise=1 from=$&t_from

@@ -40,6 +40,12 @@ foreach rise $en_rise {
 # --------------------------------------------------------------------------
 set widths [measure::gated_pulses $clk_rise $clk_fall $period]
 
+# pulses of the third burst alone, disabled as CLKR starts to rise
+set third [lindex $en_rise 2]
+set edge_rises [lmap edge $clk_rise {expr {$edge > $third ? $edge : [continue]}}]
+set edge_falls [lmap edge $clk_fall {expr {$edge > $third ? $edge : [continue]}}]
+set edge_widths [measure::gated_pulses $edge_rises $edge_falls $period]
+
 # --------------------------------------------------------------------------
 # Disable: ENA falls after the last gated pulse, and CLK stays low
 # --------------------------------------------------------------------------
@@ -63,6 +69,7 @@ set idda_off [expr {-[measure::average $time [dict get $data i(vdda)] $from [lin
 puts "t_first_us = [lindex [lsort -real $t_first] end]"
 puts "pulse_min_pct = [measure::pulse_min_pct $widths $period]"
 puts "gated_pulses = [llength $widths]"
+puts "pulse_min_edge_pct = [measure::pulse_min_pct $edge_widths $period]"
 puts "first_edge_index_min = [lindex [lsort -integer $first_index] 0]"
 puts "first_edge_index_max = [lindex [lsort -integer $first_index] end]"
 puts "ena_lag_min_us = [lindex [lsort -real $ena_lag] 0]"
