@@ -46,6 +46,10 @@ test: all
 	    echo "signoff $$name: $$result in $$(( $$(date +%s) - start )) s"; \
 	    echo "$$result signoff-$$name" >> build/test/results; \
 	done
+	@if ngspice -b benches/wake_gate_dev.sp > build/test/wake_gate_dev.log 2>&1 \
+	    && grep -q '^failures = 0$$' build/test/wake_gate_dev.log; then result=passed; else result=failed; fi; \
+	 echo "wake gate on kit cells: $$result"; \
+	 echo "$$result wake_gate_dev" >> build/test/results
 	@for script in $(TCL_TESTS); do \
 	    name=$$(basename $$script .tcl); \
 	    tclsh $$script > build/test/$$name.log 2>&1; code=$$?; \

@@ -107,8 +107,10 @@ or run that covers it.
        open. A direct clear of the count makes the latch input fall as the
        latch closes, and CLK gives a runt pulse of a nanosecond or less.
      - Breaks pulse minimum
-     - EN clears only the first synchroniser stage, and only once ENA is
-       low. While the gate is open, the fall of EN passes through the CLKR
-       synchroniser.
+     - EN clears only the first synchroniser stage, and only while the
+       second stage is low, so never while the gate is open. The fall of EN
+       then passes through the CLKR synchroniser, and the latch reads the
+       first stage half a period after its edge.
      - ``wake`` disables a third time with EN falling as CLKR starts to
-       rise.
+       rise (project row ``wake_disable_at_edge``). The transistor check of
+       the gate alone steps EN to 1 ns before a CLKR rising edge.

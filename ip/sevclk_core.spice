@@ -47,7 +47,8 @@ xboff ITAIL ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
-* wide pair runs in weak inversion, so the window is 4/3 n kT/q
+* wide pair in weak inversion, so the window follows n kT/q; the cell in
+* moderate inversion makes it about 82 mV at typical
 xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -65,7 +66,7 @@ xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 p
 * Output devices
 * --------------------------------------------------------------------------
 * d2 side into a diode, mirrored against the d1 side: VO high when ct is high.
-* Twice the cell current, so VO slews in about 0.15 us into its 15 fF.
+* Twice the cell current drives the switches and the output stage.
 xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

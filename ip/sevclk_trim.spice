@@ -1,8 +1,6 @@
 * ==========================================================================
 * sevclk_trim.spice        4-bit current-starved charge and discharge bank
 * ==========================================================================
-* Units are switched at their gates, so the charge node sees the same
-* drain capacitance at every code.
 
 .subckt sevclk_trim VDDA VSS ENA ENAB VBP START T3 T2 T1 T0 ICHG IDIS ITAIL
 
@@ -52,7 +50,8 @@ xrefoff vbn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * --------------------------------------------------------------------------
 * Charge bank: 26 fixed units and 1, 2, 4, 8 switched units
 * --------------------------------------------------------------------------
-* fixed units carry 26 Iu; unit pfet w=1 l=8 matches the core mirror
+* Units are switched at their gates, so the charge node sees the same drain
+* capacitance at every code. The unit pfet w=1 l=8 matches the core mirror.
 xcf  ICHG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=26 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc0  ICHG gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=1 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1  ICHG gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
