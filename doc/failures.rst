@@ -52,6 +52,25 @@ fix. Entries are grouped by block.
    never reached the threshold. The fixture now charges and discharges at
    20 nA and oscillates slowly between its static thresholds.
 
+1.7 Trim range and step
+   With ITAIL a copy of the bank at two units a step, code 15 gave only
+   17.6 to 18.2 % above code 8, because part of the comparator delay does not
+   scale with ITAIL (td goes as ITAIL^-0.57 over the codes). Three units a
+   step brought code 15 to 19.4 to 20.2 %, but the steps are then 2.8 to
+   3.3 %, largest at code 0. The window also shrinks as ITAIL grows, so the
+   frequency is concave in the code. A model fitted to the simulated td and
+   window gives a ratio of range to largest step near 6.5 for any base and
+   weight of ITAIL at sane currents, where 20 % over 3 % needs 6.67. Cell
+   loads in weak inversion (w=4 l=4) raised the ratio to 6.59 at typical,
+   and the frequency spread under mismatch to 4.97 %, so they were not
+   kept. Both rows stay open with their figures.
+
+1.8 Trim measured while VBP recovers
+   A code change connects the switched gate lines to VBP and dumps their
+   charge onto it. Measured 12 us after the change over two periods, the
+   steps scattered by 20 %. The trim bench now measures three periods from
+   25 us after each change.
+
 2. PTAT core
 ============
 
