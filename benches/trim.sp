@@ -71,15 +71,15 @@ let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
-* One transient: the core settles for 100 us, then each code holds 75 us.
+* One transient: the core settles for 100 us, then each code holds 90 us.
 * A code change dumps the switched gate lines' charge onto VBP, so each
 * code is measured over three periods from 25 us after the change.
 * ----------------------------------------------------------------------
 let settle = 100u
-let hold = 75u
+let hold = 90u
 let code = 0
 stop when time > $&settle
-tran 20n 1.3m
+tran 20n 1.54m
 while code < 16
   delete all
   let bit3 = floor(code/8)
@@ -104,8 +104,16 @@ end
 let code = 0
 while code < 16
   let t_from = settle + hold*code + 25u
-  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=$&t_from
-  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=$&t_from
+  let t_to = t_from + hold - 25u
+  * a failed meas keeps its old value, so clear both first and check
+  let tk1 = -1
+  let tk4 = -1
+  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=$&t_from to=$&t_to
+  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=$&t_from to=$&t_to
+  if tk1 < 0 or tk4 < 0
+    echo "ERROR: code $&code has fewer than four CLKR edges in its window"
+    quit 1
+  end
   let f = 3/(tk4 - tk1)/1e3
   echo "f_code_$&code = $&f"
   let code = code + 1

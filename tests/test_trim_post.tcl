@@ -4,6 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests post_run.tcl]
 
 proc write_log {path frequencies} {
     set handle [open $path w]
@@ -17,16 +18,6 @@ proc write_log {path frequencies} {
     close $handle
 }
 
-proc run_post {directory} {
-    set ::env(SIGNOFF_DIR) $directory
-    set code [catch {exec tclsh [file join $::root benches trim_post.tcl] 2>@1} output]
-    if {$code} { error $output }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
-}
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -42,7 +33,7 @@ test trim-post-known {linear trim read from a run log} -setup {
     file mkdir $work/known
     write_log $work/known/run.log [linear]
 } -body {
-    set f [run_post $work/known]
+    set f [run_post trim_post.tcl $work/known]
     list [dict get $f trim_code] [near [dict get $f f_trim_khz] [expr {96.0 * 35 / 34}] 1e-6] \
         [near [dict get $f step_max_pct] [expr {100.0 / 34}] 1e-6] \
         [near [dict get $f range_dn_pct] [expr {800.0 / 34}] 1e-6] \
@@ -53,20 +44,20 @@ test trim-post-missing-code {a run log without code 12 fails} -setup {
     file mkdir $work/short
     write_log $work/short/run.log [lrange [linear] 0 11]
 } -body {
-    run_post $work/short
+    run_post trim_post.tcl $work/short
 } -returnCodes error -match glob -result {*code 12*}
 
 test trim-post-garbled {a code whose frequency is no number fails} -setup {
     file mkdir $work/garbled
     write_log $work/garbled/run.log [lreplace [linear] 5 5 -nan]
 } -body {
-    run_post $work/garbled
+    run_post trim_post.tcl $work/garbled
 } -returnCodes error -match glob -result {*not a number*}
 
 test trim-post-no-log {a run without a log fails} -setup {
     file mkdir $work/none
 } -body {
-    run_post $work/none
+    run_post trim_post.tcl $work/none
 } -returnCodes error -match glob -result {*cannot read*}
 
 file delete -force $work

@@ -4,6 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests post_run.tcl]
 
 # --------------------------------------------------------------------------
 # Synthetic wake waveforms
@@ -78,18 +79,6 @@ proc write_wake {path first_offset runt_width} {
     close $handle
 }
 
-proc run_post {directory} {
-    set env_saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $directory
-    set code [catch {exec tclsh [file join $::root benches wake_post.tcl] 2>@1} output]
-    array set ::env $env_saved
-    if {$code} { error $output }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
-}
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -103,7 +92,7 @@ test wake-clean {a clean run: 33 us to the first edge, 50 % pulses, fourth edge}
     file mkdir $work/clean
     write_wake $work/clean/wake.dat 0.0 0
 } -body {
-    set f [run_post $work/clean]
+    set f [run_post wake_post.tcl $work/clean]
     list [near [dict get $f t_first_us] 33.0 0.01] \
         [near [dict get $f pulse_min_pct] 50.0 0.01] \
         [near [dict get $f pulse_min_edge_pct] 50.0 0.01] \
@@ -118,7 +107,7 @@ test wake-runt-last {a runt at the end of the third burst is found} -setup {
     file mkdir $work/runt
     write_wake $work/runt/wake.dat 0.0 0.5
 } -body {
-    set f [run_post $work/runt]
+    set f [run_post wake_post.tcl $work/runt]
     list [near [dict get $f pulse_min_pct] 5.0 0.01] [near [dict get $f pulse_min_edge_pct] 5.0 0.01]
 } -result {1 1}
 
@@ -126,7 +115,7 @@ test wake-early-edge {a gate that opens one edge early is reported as the third 
     file mkdir $work/early
     write_wake $work/early/wake.dat -10.0 0
 } -body {
-    set f [run_post $work/early]
+    set f [run_post wake_post.tcl $work/early]
     list [dict get $f first_edge_index_min] [near [dict get $f t_first_us] 23.0 0.01]
 } -result {3 1}
 
@@ -136,7 +125,7 @@ test wake-early-edge {a gate that opens one edge early is reported as the third 
 test wake-missing {a run without wake.dat fails} -setup {
     file mkdir $work/missing
 } -body {
-    run_post $work/missing
+    run_post wake_post.tcl $work/missing
 } -returnCodes error -match glob -result {*cannot read*}
 
 test wake-garbled {a garbled wake.dat fails} -setup {
@@ -146,7 +135,7 @@ test wake-garbled {a garbled wake.dat fails} -setup {
     puts $handle " 4.9e-4 1.8 high 0 0 0 0"
     close $handle
 } -body {
-    run_post $work/garbled
+    run_post wake_post.tcl $work/garbled
 } -returnCodes error -match glob -result {*not a number*}
 
 test wake-two-enables {a run with two enables instead of three fails} -setup {
@@ -163,7 +152,7 @@ test wake-two-enables {a run with two enables instead of three fails} -setup {
     }
     close $handle
 } -body {
-    run_post $work/two
+    run_post wake_post.tcl $work/two
 } -returnCodes error -match glob -result {*three enables*}
 
 file delete -force $work
