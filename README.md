@@ -2,7 +2,7 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on about 1.5 uA. It is a relaxation
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.55 uA at typical. It is a relaxation
 oscillator: a ramp on the timing capacitor Ct is compared with VREF by a four-transistor
 hysteresis comparator, and each decision reverses the charging current Itune. A 4-bit trim
 (T3..T0) sets Itune, EN powers the IP up and down, and a wake-up gate releases CLK on the
@@ -31,7 +31,50 @@ is the comparator delay, itself biased from a copy of the trimmed bank.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sevclk.toml`, made by `.ci/run` in a
+clean clone of this revision (22.3 minutes on 8 cores). Each is simulated on the schematic,
+with junction areas and estimated wire loads, because no block is drawn yet. A range is the
+least and greatest value over the row's supply and temperature points at that corner. The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V,
+70 C, low R and C); a dash means that the row does not run at that corner. The rows after
+`drift_temp_stretch` are the project's own. Rows that miss, and parts not built, are listed
+with their reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+
+| row | limit | tt | slow | fast | status | from |
+|---|---|---|---|---|---|---|
+| f_trimmed | ≥ 98 and ≤ 102 kHz | 99.23 | – | – | met | schematic |
+| f_drift | ≥ -12 and ≤ 12 % | -4.813 to 5.402 | -4.654 to 4.988 | -7.713 to 3.91 | met | schematic |
+| idd_run | ≤ 2 uA | 1.554 | – | – | met | schematic |
+| idd_pd | ≤ 50 nA | – | – | 1.011 | met | schematic |
+| t_wake | ≤ 150 us | 71.41 | 97.36 | 65.78 | met | schematic |
+| pulse_min | ≥ 40 % | 49.76 | 49.14 | 48.69 | met | schematic |
+| ptat_pm | ≥ 55 deg | 86.6 | 90.58 | 82.85 | met | schematic |
+| ptat_start | ≥ 1 | 1 | 1 | 1 | met | schematic |
+| f_sigma | sigma/mean ≤ 0.05 | 0.04844 | – | – | met | schematic |
+| trim_step | ≤ 3 % | 3.085 | 3.114 | 3.036 | missed, pending | schematic |
+| trim_range_dn | ≥ 20 % | 23.88 | 24.24 | 23.41 | met | schematic |
+| trim_range_up | ≥ 20 % | 19.99 | 20.02 | 19.44 | missed, pending | schematic |
+| model_err | ≤ 3 % | – | – | – | pending, not built | – |
+| f_typ | ≥ 98 and ≤ 102 kHz | 99.28 | – | – | met | schematic |
+| f_corners | ≥ 60 and ≤ 160 kHz | 99.28 | 83.96 | 120.8 | met | schematic |
+| logic_bench | ≤ 0 | – | – | – | pending, not built | – |
+| logic_reset | ≤ 0 | – | – | – | pending, not built | – |
+| flow_violations | ≤ 0 | – | – | – | pending, not built | – |
+| setup_slow | ≥ 0 ns | – | – | – | pending, not built | – |
+| hold_slow | ≥ 0 ns | – | – | – | pending, not built | – |
+| setup_fast | ≥ 0 ns | – | – | – | pending, not built | – |
+| hold_fast | ≥ 0 ns | – | – | – | pending, not built | – |
+| idd_pd_stretch | ≤ 10 nA | – | – | 1.011 | met (stretch) | schematic |
+| drift_temp_stretch | ≥ -6 and ≤ 6 % | -3.557 to 4.063 | -3.441 to 3.786 | -3.681 to 4.29 | met (stretch) | schematic |
+| wake_ramp_early | ≤ 0 | – | 0 | 0 | met | schematic |
+| wake_first_edge_early | ≥ 4 | 4 | 4 | 4 | met | schematic |
+| wake_first_edge_late | ≤ 4 | 4 | 4 | 4 | met | schematic |
+| wake_disable_at_edge | ≥ 40 % | 49.76 | 49.14 | 48.69 | met | schematic |
+| wake_off_edges | ≤ 0 | 0 | 0 | 0 | met | schematic |
+| wake_off_current | ≤ 50 nA | 0.7285 | 0.5277 | 1.315 | met | schematic |
+| clkr_rise | ≤ 5 ns | 0.65 | 0.9 | 0.56 | met | schematic |
+| clkr_fall | ≤ 5 ns | 0.38 | 0.4 | 0.57 | met | schematic |
+| ptat_tail_headroom | ≥ 100 mV | 748.2 | 391.1 | 1161 | met | schematic |
 
 ## 3. Ports
 
@@ -83,4 +126,34 @@ On a fresh machine, these two commands do all the set-up (packages, build) and t
 
 On a machine that is set up, `make sim` and `make test` do the same.
 
-BENCH_TIMES
+## 7. Run time
+
+The CI run of this revision took 1340 s on 8 cores, 1318 s of it in `signoff run`. The table
+lists the wall time of each bench's longest single run in that CI run, which `.ci/run`
+prints from the run folders.
+
+| bench | runs | longest run (s) |
+|---|---|---|
+| osc | 36 | 107 |
+| trim | 3 | 842 |
+| drift | 18 | 80 |
+| pd | 1 | 1 |
+| wake | 3 | 119 |
+| wake_ramp | 2 | 95 |
+| ptat_loop | 3 | 1 |
+| ptat_start | 3 | 15 |
+
+The trim bench sets the run time: one transient holds each of the 16 codes for 90 us after a
+100 us settle.
+
+## 8. Known limits of this revision
+
+- The trim step (3.04 to 3.11 %) and the range above code 8 (19.4 to 20.0 %) miss their
+  limits by a few percent of themselves. The comparator delay goes as ITAIL^-0.57 over the
+  codes and the window shrinks as ITAIL grows, so the frequency is slightly concave in the
+  code (see `doc/failures.rst`, section 1.7).
+- Ct is about 4.9 pF rather than 10 pF. The four-transistor cell, sized for the mismatch row,
+  gives a comparator delay of 1.2 us, so 4 td is nearly half of the 10 us period.
+- The real-number model, the logic bench and reset test, the OpenROAD flow, the drawn core,
+  three of the four planted faults and the datasheet are not built yet.
+
