@@ -27,8 +27,8 @@ build/sevclk_wake.spice: build/sevclk_wake.v scripts/spice_by_pin.tcl
 # Main job: the whole circuit at typical
 # --------------------------------------------------------------------------
 sim: all
-	signoff sim signoff/sevclk.toml osc --corner tt | tee build/sim.log
-	@grep -Eo '(f_khz|idd_ua)=[^,]+' build/sim.log | tr '=' ' ' \
+	signoff sim signoff/sevclk.toml osc --corner tt --samples 0 | tee build/sim.log
+	@head -n 1 build/sim.log | grep -Eo '(f_khz|idd_ua)=[^,]+' | tr '=' ' ' \
 	    | awk '{printf "%-8s %s\n", $$1, $$2}'
 
 # --------------------------------------------------------------------------
