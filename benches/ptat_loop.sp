@@ -103,7 +103,8 @@ if dc_gain_db < 20
 end
 
 let ugf = -1
-meas ac ugf when loopdb=0 fall=1
+* the last fall through 0 dB is the crossover that sets the margin
+meas ac ugf when loopdb=0 fall=last
 if ugf < 0
   echo "ERROR: no unity-gain crossing"
   quit 1
