@@ -16,8 +16,9 @@ xdut  vddblk 0 ena enab vbp vref rdy sevclk_ptat
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-* 90 unit gates of the rest of the IP, drains at VSS
-xload 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=90 m=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 160 unit gates of the rest of the IP at code 15 (banks, ITAIL copy,
+* start boost, output bias), drains at VSS
+xload 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=160 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvbp  vbp  0 30f
 cvref vref 0 10f
 cenab enab 0 30f

@@ -20,7 +20,7 @@ ven1  en1  0 pwl(0 0 20u 0 20.01u {vdd})
 ren1  en1  ena1 1k
 vblk1 vdd1 vddb1 0
 xdut1 vddb1 0 ena1 enab1 vbp1 vref1 rdy1 sevclk_ptat
-xld1  0 vbp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=90 m=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld1  0 vbp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=160 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvbp1  vbp1  0 30f
 cvref1 vref1 0 10f
 cenab1 enab1 0 30f
@@ -33,7 +33,7 @@ vsup2 vdd2 0 pwl(0 0 1m {vdd})
 ven2  en2  0 pwl(0 0 1m {vdd})
 ren2  en2  ena2 1k
 xdut2 vdd2 0 ena2 enab2 vbp2 vref2 rdy2 sevclk_ptat
-xld2  0 vbp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=90 m=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld2  0 vbp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=160 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvbp2  vbp2  0 30f
 cvref2 vref2 0 10f
 cenab2 enab2 0 30f
@@ -46,7 +46,7 @@ vsup3 vdd3 0 {vdd}
 ven3  en3  0 pwl(0 {vdd} 20u {vdd} 20.01u 0 21u 0 21.01u {vdd})
 ren3  en3  ena3 1k
 xdut3 vdd3 0 ena3 enab3 vbp3 vref3 rdy3 sevclk_ptat
-xld3  0 vbp3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=90 m=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld3  0 vbp3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=1 l=8 mult=160 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvbp3  vbp3  0 30f
 cvref3 vref3 0 10f
 cenab3 enab3 0 30f

@@ -58,7 +58,8 @@ xc1  ICHG gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0
 xc2  ICHG gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc3  ICHG gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start boost, about 10 Itune: W/L of 340 units at the shortest L that still mirrors
+* start boost: two w=21.25 l=1 devices carry 130 to 143 Iu, about 4 Itune,
+* because the short L mirrors well below its W/L ratio of 340 units
 xcs  boost VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=21.25 l=1 mult=2 m=2 ad=6.2 as=6.2 pd=43 ps=43
 xcss ICHG startb boost VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xstp startb START VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

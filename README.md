@@ -97,7 +97,7 @@ converted to SPICE by pin name.
 
 | block | file | function |
 |---|---|---|
-| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up, RDY, ENAB, VREF |
+| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier (0.65 pF) with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up, RDY, ENAB, VREF |
 | trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (52 + 3 code) Iu for the comparator, start boost |
 | relaxation core | `ip/sevclk_core.spice` | steered charge and discharge switches, Ct (four cap_mim_m3_1 plates, about 4.9 pF), NMOS pair into the p-type four-transistor cell with rH = 2, start flag |
 | output stage | `ip/sevclk_out.spice` | poly-degenerated input inverter, two NMOS-starved stages, one unstarved inverter |
