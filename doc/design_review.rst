@@ -114,3 +114,69 @@ or run that covers it.
      - ``wake`` disables a third time with EN falling as CLKR starts to
        rise (project row ``wake_disable_at_edge``). The transistor check of
        the gate alone steps EN to 1 ns before a CLKR rising edge.
+
+3. Review of the built changes
+==============================
+
+The changes made while building (Ct of about 4.9 pF, ITAIL = (52 + 3 code)
+Iu, steered banks, the PTAT start-up clamp, the wake gate's clearing) were
+reviewed the same way, by a reader who had only the specification and a
+description of the changed plan. The reader worked by hand calculation and
+single-device runs on the kit's models. The table lists what was found and
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - With T = A/(26 + code) + 4 td and td only partly scaling with
+       1/ITAIL, no split of the delay lets the law 52 + 3 code reach a 20 %
+       range above code 8 with no step over 3 %. At 70 to 76 % of the delay
+       scaling, the largest step is 3.1 to 3.2 % at code 0 to 1 when the
+       range reaches 19.3 to 20.2 %, as simulated.
+     - Breaks trim step and trim range up
+     - Not fixed. A plain copy of the bank passes only if at least 96 % of
+       the delay scales with 1/ITAIL, and the comparator tail's low
+       headroom alone bends the copy by 2.4 % over the codes. Both rows
+       stay open with their figures and attempts.
+     - ``trim`` at every corner, td at codes 0, 8 and 15.
+   * - C2
+     - One w=1 l=8 unit gate is about 28.6 fF, so the IP's 160 to 170 gates
+       put about 4.9 pF on VBP. With that load the loop margin estimates
+       to 57 to 65 degrees, not the 83 to 91 degrees that the loop bench
+       gave with 90 gates.
+     - Margin on phase margin
+     - Confirmed: 59.7 degrees at fast with 160 gates. The benches now load
+       VBP with 160 unit gates and the Miller capacitor is 0.65 pF, which
+       gives 71 to 80 degrees and still lets the slow corner settle inside
+       50 us.
+     - ``ptat_loop`` and ``ptat_start`` at every corner.
+   * - C3
+     - A sigma of 4.8 % from 30 samples has a sampling spread of about
+       0.6 %, so another draw exceeds 5 % with a probability near one in
+       three.
+     - Margin on frequency spread
+     - Not fixed in this revision. Larger cell devices cut the spread but
+       raise the comparator delay, which already takes half the period.
+     - ``osc`` with 30 fixed-seed samples. Runs with other seeds are not
+       made.
+   * - C4
+     - The start boost (two pfet w=21.25 l=1 at VBP) carries 130 to 143 Iu,
+       about 4 Itune rather than 10, so Ct reaches the window about 2 us
+       later.
+     - Margin only
+     - The comment was corrected. The wake time stays 53 us under its limit
+       at slow.
+     - ``wake`` at every corner.
+
+Budgets that the reader recomputed and found sound: the frequency at code 8
+(99.5 kHz from 2 Ct ΔVH / Itune + 4 td), the Ct area, VREF over the corners,
+the steering diode levels against Ct, the charge switch at the start
+overshoot, the running current of about 1.6 uA by block, the wake gate's
+sequences and the wake time at slow.

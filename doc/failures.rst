@@ -80,36 +80,44 @@ fix. Entries are grouped by block.
    capacitor on a few nA, so the core current ran 40 % low for more than
    100 us and the oscillator frequency followed. The start-up now clamps the
    first stage instead of integrating into it, the Miller capacitor is
-   0.5 pF, and the output diode carries 24 units so that the VBP pole is
+   small, and the output diode carries 24 units so that the VBP pole is
    fast.
 
-2.2 Start current into the amplifier tail
+2.2 Loop bench lighter than the real VBP load
+   The loop and start benches loaded VBP with 90 unit gates, while the IP
+   hangs about 160 on it at code 15. With the real load the phase margin was
+   59.7 degrees at the fast corner instead of 83, and the fast start missed
+   its 50 us band by 0.05 %. The benches now carry 160 unit gates, and the
+   Miller capacitor went from 0.5 to 0.65 pF (71 to 80 degrees). At 1 pF
+   the slow corner no longer settled inside 50 us.
+
+2.3 Start current into the amplifier tail
    With both emitters at 0 V the amplifier input has no defined sign, so a
    start current into the tail pulled the first stage to VSS and the core
    stayed dead for 100 us or more. That start-up was abandoned.
 
-2.3 Clamp released by RDY
+2.4 Clamp released by RDY
    Releasing the start clamp with RDY gave a stable operating point at 30 %
    of design current with RDY half-way and a 1.5 uA crowbar current. The
    pass device is now gated by ``notready``, and the RDY inverter has a low
    threshold.
 
-2.4 Stale charge after a short EN pulse
+2.5 Stale charge after a short EN pulse
    After a 1 us EN-low pulse the mirror node, the tail well and the emitters
    kept their charge. RDY read high on a dead core, and a 300 mV input error
    drove the amplifier against the start-up. Those nodes are now clamped in
    power-down.
 
-2.5 Limit cycle at the fast corner
+2.6 Limit cycle at the fast corner
    A strong start current overshot the core to 2.7 times its design value,
    RDY fell and the start-up fired again. The clamp diode was widened to
    w=4.
 
-2.6 Leakage as a weak pull-down
+2.7 Leakage as a weak pull-down
    Off currents span 2e-16 to 6e-12 A across corners and gmin hides them in
    simulation, so a start-up detector on leakage was abandoned.
 
-2.7 NaN operating point at the slow corner
+2.8 NaN operating point at the slow corner
    A stack of ``nfet_01v8 w=0.42 l=20`` devices gives a singular matrix at
    every ss corner. Long stacks use w=0.5.
 

@@ -76,9 +76,8 @@ xld2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as
 xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Miller capacitor, about 0.65 pF: phase margin above 70 degrees with 160
-* unit gates on VBP, while the slow corner still settles inside 50 us
-xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* Miller capacitor, about 0.5 pF
+xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Keep the amplifier output on its own net up to this poly link, so that
 * the loop bench can open it and insert its probe.
