@@ -152,10 +152,11 @@ what was done.
        to 57 to 65 degrees, not the 83 to 91 degrees that the loop bench
        gave with 90 gates.
      - Margin on phase margin
-     - Confirmed: 59.7 degrees at fast with 160 gates. The benches now load
-       VBP with 160 unit gates and the Miller capacitor is 0.65 pF, which
-       gives 71 to 80 degrees and still lets the slow corner settle inside
-       50 us.
+     - Confirmed: 59.7 degrees at fast with 160 gates, still above the
+       55 degree limit. The benches now load VBP with 160 unit gates. A
+       0.65 pF Miller capacitor gave 71 to 80 degrees but delayed the
+       oscillator's start at fast, 70 C and 1.62 V, so it was not kept; the
+       start at fast with the full load stays open.
      - ``ptat_loop`` and ``ptat_start`` at every corner.
    * - C3
      - A sigma of 4.8 % from 30 samples has a sampling spread of about

@@ -85,11 +85,13 @@ fix. Entries are grouped by block.
 
 2.2 Loop bench lighter than the real VBP load
    The loop and start benches loaded VBP with 90 unit gates, while the IP
-   hangs about 160 on it at code 15. With the real load the phase margin was
-   59.7 degrees at the fast corner instead of 83, and the fast start missed
-   its 50 us band by 0.05 %. The benches now carry 160 unit gates, and the
-   Miller capacitor went from 0.5 to 0.65 pF (71 to 80 degrees). At 1 pF
-   the slow corner no longer settled inside 50 us.
+   hangs about 160 on it at code 15. With the real load the phase margin is
+   59.7 degrees at the fast corner instead of 83, and the fast start misses
+   its 50 us band by 0.05 %. The benches now carry 160 unit gates. A 0.65 pF
+   Miller capacitor gave 71 to 80 degrees and a start inside the band at
+   every corner, but in the whole IP at the fast corner, 70 C and 1.62 V the
+   oscillator then ran only about 100 us after EN, so it was not kept. The
+   fast start stays open with its figure.
 
 2.3 Start current into the amplifier tail
    With both emitters at 0 V the amplifier input has no defined sign, so a

@@ -32,13 +32,15 @@ is the comparator delay, itself biased from a copy of the trimmed bank.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/sevclk.toml`, made by `.ci/run` in a
-clean clone of this revision (22.3 minutes on 8 cores). Each is simulated on the schematic,
+clean clone of this revision (23.1 minutes on 8 cores). Each is simulated on the schematic,
 with junction areas and estimated wire loads, because no block is drawn yet. A range is the
 least and greatest value over the row's supply and temperature points at that corner. The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V,
 70 C, low R and C); a dash means that the row does not run at that corner. The rows after
 `drift_temp_stretch` are the project's own. Rows that miss, and parts not built, are listed
-with their reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+with their reasons in `signoff/pending`, so the run is expected to end `SIGNOFF OPEN`. In the run that made these figures the
+planted-fault check failed, because `ptat_start` already fails at fast without the fault;
+that check has since been listed in `signoff/pending`, and no whole run was made after it.
 
 | row | limit | tt | slow | fast | status | from |
 |---|---|---|---|---|---|---|
@@ -48,8 +50,8 @@ with their reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 | idd_pd | ≤ 50 nA | – | – | 1.011 | met | schematic |
 | t_wake | ≤ 150 us | 71.41 | 97.36 | 65.78 | met | schematic |
 | pulse_min | ≥ 40 % | 49.76 | 49.14 | 48.69 | met | schematic |
-| ptat_pm | ≥ 55 deg | 86.6 | 90.58 | 82.85 | met | schematic |
-| ptat_start | ≥ 1 | 1 | 1 | 1 | met | schematic |
+| ptat_pm | ≥ 55 deg | 65.56 | 71.69 | 59.71 | met | schematic |
+| ptat_start | ≥ 1 | 1 | 1 | 0 | missed, pending | schematic |
 | f_sigma | sigma/mean ≤ 0.05 | 0.04844 | – | – | met | schematic |
 | trim_step | ≤ 3 % | 3.085 | 3.114 | 3.036 | missed, pending | schematic |
 | trim_range_dn | ≥ 20 % | 23.88 | 24.24 | 23.41 | met | schematic |
@@ -97,7 +99,7 @@ converted to SPICE by pin name.
 
 | block | file | function |
 |---|---|---|
-| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier (0.65 pF) with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up, RDY, ENAB, VREF |
+| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up, RDY, ENAB, VREF |
 | trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (52 + 3 code) Iu for the comparator, start boost |
 | relaxation core | `ip/sevclk_core.spice` | steered charge and discharge switches, Ct (four cap_mim_m3_1 plates, about 4.9 pF), NMOS pair into the p-type four-transistor cell with rH = 2, start flag |
 | output stage | `ip/sevclk_out.spice` | poly-degenerated input inverter, two NMOS-starved stages, one unstarved inverter |
@@ -128,20 +130,20 @@ On a machine that is set up, `make sim` and `make test` do the same.
 
 ## 7. Run time
 
-The CI run of this revision took 1340 s on 8 cores, 1318 s of it in `signoff run`. The table
+The CI run of this revision took 1385 s on 8 cores. The table
 lists the wall time of each bench's longest single run in that CI run, which `.ci/run`
 prints from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| osc | 36 | 107 |
-| trim | 3 | 842 |
-| drift | 18 | 80 |
+| osc | 36 | 101 |
+| trim | 3 | 868 |
+| drift | 18 | 102 |
 | pd | 1 | 1 |
-| wake | 3 | 119 |
-| wake_ramp | 2 | 95 |
+| wake | 3 | 126 |
+| wake_ramp | 2 | 119 |
 | ptat_loop | 3 | 1 |
-| ptat_start | 3 | 15 |
+| ptat_start | 3 | 16 |
 
 The trim bench sets the run time: one transient holds each of the 16 codes for 90 us after a
 100 us settle.
@@ -152,6 +154,9 @@ The trim bench sets the run time: one transient holds each of the 16 codes for 9
   limits by a few percent of themselves. The comparator delay goes as ITAIL^-0.57 over the
   codes and the window shrinks as ITAIL grows, so the frequency is slightly concave in the
   code (see `doc/failures.rst`, section 1.7).
+- With the IP's full load of 160 unit gates on VBP, the PTAT core at the fast corner is
+  still 20.05 % above design 50 us after EN, just outside the start band, and its phase
+  margin there is 59.7 degrees (see `doc/failures.rst`, section 2.2).
 - Ct is about 4.9 pF rather than 10 pF. The four-transistor cell, sized for the mismatch row,
   gives a comparator delay of 1.2 us, so 4 td is nearly half of the 10 us period.
 - The real-number model, the logic bench and reset test, the OpenROAD flow, the drawn core,
