@@ -8,7 +8,7 @@ KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCL_TESTS   := $(wildcard tests/test_*.tcl)
 
-.PHONY: all sim test signoff tcltests clean
+.PHONY: all sim test signoff tcltests clean mismatch crossings
 
 # --------------------------------------------------------------------------
 # Build
@@ -66,6 +66,24 @@ test: all
 	 failed=$$(grep -c '^failed' build/test/results || true); \
 	 echo "$$passed passed, $$failed failed"; \
 	 test $$failed -eq 0
+
+# --------------------------------------------------------------------------
+# Long runs outside CI
+# --------------------------------------------------------------------------
+# Untrimmed spread of the oscillator at typical. The sign-off row takes 30
+# samples; this run takes SAMPLES. Rows that fail do not stop the spread.
+SAMPLES     ?= 200
+JOBS        ?= 3
+
+mismatch: all
+	-signoff sim signoff/sevclk.toml osc --corner tt --samples $(SAMPLES) -j $(JOBS) \
+	    --out build/mismatch > build/mismatch.log 2>&1
+	set -o pipefail; tclsh scripts/mismatch.tcl build/mismatch/spec/osc f_khz | tee build/mismatch.txt
+
+# Each block's shortest bench at the crossings of supply, temperature,
+# process and passives
+crossings: all
+	set -o pipefail; signoff run crossings/sevclk_crossings.toml 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -34,30 +34,81 @@ cload  clk 0 10f
 set num_threads=1
 save v(xdut.clkr)
 
-* at the corner's temperature and supply
-tran 20n 130u
-let vh = 0.5*@vdda[dc]
-meas tran tp1 when v(xdut.clkr)=vh rise=1 from=60u
-meas tran tp2 when v(xdut.clkr)=vh rise=4 from=60u
-let f_point = 3/(tp2-tp1)/1e3
-set f_point_text = "$&f_point"
-destroy all
+* ----------------------------------------------------------------------
+* Settled frequency of each run
+* ----------------------------------------------------------------------
+* The transient stops at every CLKR rising edge. From the seventh edge on,
+* the last six periods are split into two windows of three, and the run
+* ends once they agree within 0.2 %. A run that has not settled by 400 us
+* fails the bench.
+set tolerance = 0.002
+set windows = 3
+foreach run 0 1
+  if $run = 1
+    option temp=27
+    alter vdda dc = 1.8
+    alter vddd dc = 1.8
+    alter vt3 dc = 1.8
+    alter ven pwl = [ 0 0 2u 0 2.01u 1.8 ]
+  end
+  let vh_start = 0.5*@vdda[dc]
+  stop when v(xdut.clkr) > $&vh_start
+  tran 20n 400u
 
-* the same process corner at 27 C and 1.8 V
-option temp=27
-alter vdda dc = 1.8
-alter vddd dc = 1.8
-alter vt3 dc = 1.8
-alter ven pwl = [ 0 0 2u 0 2.01u 1.8 ]
-tran 20n 130u
-meas tran tr1 when v(xdut.clkr)=0.9 rise=1 from=60u
-meas tran tr2 when v(xdut.clkr)=0.9 rise=4 from=60u
-let f_ref = 3/(tr2-tr1)/1e3
+  let vh = 0.5*@vdda[dc]
+  let edges = 1
+  let settled = 0
+  let frequency = 0
+  while time[length(time) - 1] < 399u
+    delete all
+    if edges > 2*$windows
+      let first = edges - 2*$windows
+      let middle = edges - $windows
+      let edge_first = -1
+      let edge_middle = -1
+      let edge_last = -1
+      meas tran edge_first  when v(xdut.clkr)=vh rise=$&first
+      meas tran edge_middle when v(xdut.clkr)=vh rise=$&middle
+      meas tran edge_last   when v(xdut.clkr)=vh rise=$&edges
+      if edge_first < 0 or edge_middle < 0 or edge_last < 0
+        echo "ERROR: a CLKR edge was not found in run $run"
+        quit 1
+      end
+      let f_early = $windows/(edge_middle - edge_first)
+      let f_late  = $windows/(edge_last - edge_middle)
+      if abs(f_late/f_early - 1) < $tolerance
+        let settled = 1
+        let frequency = f_late/1e3
+        break
+      end
+    end
+    stop when v(xdut.clkr) < $&vh
+    resume
+    delete all
+    stop when v(xdut.clkr) > $&vh
+    resume
+    let edges = edges + 1
+  end
+  if settled = 0
+    echo "ERROR: run $run did not settle within 0.2 % by 400 us"
+    quit 1
+  end
+  set f_run_$run = "$&frequency"
+  set t_run_$run = "$&edge_last"
+end
 
-let f_point = $f_point_text
+* ----------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------
+let f_point = $f_run_0
+let f_ref = $f_run_1
+let t_point_us = $t_run_0*1e6
+let t_ref_us = $t_run_1*1e6
 let f_dev_pct = 100*(f_point - f_ref)/f_ref
 echo "f_point_khz = $&f_point"
 echo "f_ref_khz = $&f_ref"
+echo "t_point_us = $&t_point_us"
+echo "t_ref_us = $&t_ref_us"
 echo "f_dev_pct = $&f_dev_pct"
 .endc
 .end

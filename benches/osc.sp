@@ -1,10 +1,22 @@
-sevclk osc: gated clock frequency and running current at code 8
+sevclk osc: gated clock frequency, current, window and comparator delay at code 8
 * ==========================================================================
-* osc.sp                   steady-state frequency, current, td and CLKR edge
+* osc.sp                   steady-state oscillator figures at code 8
 * ==========================================================================
 .include $ROOT/ip/sevclk.spice
 .include $ROOT/build/sevclk_wake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* --------------------------------------------------------------------------
+* Bank copies and replica sizes
+* --------------------------------------------------------------------------
+* ITAIL at code 8 in units of the bank, now (52 + 3 code)
+.param tail_units = 76
+.param ramp_units = 8
+* sizes of the core's input pair and tail devices
+.param pair_w = 4
+.param pair_l = 1
+.param tail_w = 2
+.param tail_l = 4
 
 * --------------------------------------------------------------------------
 * Supplies and pins
@@ -35,59 +47,116 @@ xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
 cload  clk 0 10f
 
 * --------------------------------------------------------------------------
-* Static window fixture
+* Window fixture on the circuit's own bias
 * --------------------------------------------------------------------------
-* A second core, charged and discharged at 20 nA, ramps at 2 mV/us between
-* its static thresholds with about 1 mV of its own overshoot. Its tail takes
-* the design ITAIL at code 8, 76 Iu.
+* A second core on the DUT's VREF, with its tail fed by unit copies of the
+* bank on VBP and its ramp by a few units, trips on its static window. It
+* has its own supply to keep its current out of idd_ua.
 vfix   vdd_fix 0 {vdd}
-vfena  fix_ena 0 {vdd}
-vfenab fix_enab 0 0
-vfref  fix_vref 0 0.7
-bfit   vdd_fix fix_itail i=342n*(273.15+temper)/300.15
-ifchg  vdd_fix fix_ichg 20n
-ifdis  fix_idis 0 20n
-xfix   vdd_fix 0 fix_ena fix_enab fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-.ic v(xfix.ct)=0.6
+xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
+xftail fix_itail xdut.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={tail_units} m={tail_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfchg  fix_csrc  xdut.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfdis  fix_dsnk  xdut.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VREF moves with the DUT's own ramp and is loaded by any gate, so the
+* fixture is switched onto it and ramped only after the DUT's figures have
+* been taken. Until then Ct of the fixture holds its initial voltage.
+vfon   fix_on_drive  0 0
+vfoff  fix_off_drive 0 {vdd}
+rfon   fix_on_drive  fix_on  1k
+rfoff  fix_off_drive fix_off 1k
+cfon   fix_on  0 20f
+cfoff  fix_off 0 20f
+xfsref fix_vref fix_on  xdut.vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfschg fix_ichg fix_off fix_csrc vdd_fix sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ic v(xfix.ct)=0.45
+
+* --------------------------------------------------------------------------
+* Saturation replicas
+* --------------------------------------------------------------------------
+* The tail replica shares the gate line of the fixture's tail, so it carries
+* the tail current. A 3:2 mirror gives the pair replica the larger pair
+* current at the trip point, rH/(rH + 1) of the tail for rH = 2.
+xrtail rtail fix_itail 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmin  rtail rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmout rpair rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .option method=gear
 
 .control
 set num_threads=1
-save v(clk) v(xdut.clkr) v(xdut.xcore.ct) v(xdut.vo) i(vdda) i(vddd) v(xfix.ct)
-tran 20n 220u
+save v(clk) v(xdut.clkr) v(xdut.vo) i(vdda) i(vddd) v(xdut.vref)
+save v(xdut.xcore.ct) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.tail)
+save v(xfix.ct) v(fix_vo)
+let vh_start = 0.5*@vdda[dc]
 
-* gated clock over four periods once the core has settled
+* ----------------------------------------------------------------------
+* DUT alone until its fifth CLK rising edge after 80 us, then the fixture
+* ----------------------------------------------------------------------
+stop when time > 80u
+tran 20n 400u
+delete all
+let edges = 0
+while edges < 5
+  stop when v(clk) < $&vh_start
+  resume
+  delete all
+  stop when v(clk) > $&vh_start
+  resume
+  delete all
+  let edges = edges + 1
+end
+stop when v(clk) < $&vh_start
+resume
+delete all
+let t_on = time[length(time) - 1]
+let v_on = 2*vh_start
+alter vfon  dc = $&v_on
+alter vfoff dc = 0
+
+* fixture: an upper trip, then a lower trip and its turnaround
+stop when v(fix_vo) < $&vh_start
+resume
+delete all
+stop when v(fix_vo) > $&vh_start
+resume
+delete all
+stop when v(fix_vo) < $&vh_start
+resume
+delete all
+let t_end = time[length(time) - 1] + 5u
+stop when time > $&t_end
+resume
+delete all
+if time[length(time) - 1] > 399u
+  echo "ERROR: the fixture did not trip both ways"
+  quit 1
+end
+
+* measured values, each cleared first because a failed meas keeps its old one
+set measured = ( tc1 tc2 ia id ct_max ct_min vref_mean fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 r10 r90 f90 f10 )
+set tracked = ( t_cross_hi vo_up t_cross_lo vo_down vo_next d1_hi d2_hi tail_hi d1_lo d2_lo tail_lo )
+set replicas = ( vdsat_pair vdsat_tail )
+foreach name $measured $tracked $replicas
+  let $name = 1e30
+end
 let vh = 0.5*@vdda[dc]
+let u_dut = v(xdut.xcore.ct) - v(xdut.vref)
+let u_fix = v(xfix.ct) - v(xdut.vref)
+
+* ----------------------------------------------------------------------
+* DUT: frequency, current, ramp and CLKR edges
+* ----------------------------------------------------------------------
 meas tran tc1 when v(clk)=vh rise=1 from=80u
 meas tran tc2 when v(clk)=vh rise=5 from=80u
-let f_khz = 4/(tc2-tc1)/1e3
-
-* supply currents over the same periods
 meas tran ia avg i(vdda) from=tc1 to=tc2
 meas tran id avg i(vddd) from=tc1 to=tc2
-let idda_ua = -ia*1e6
-let iddd_ua = -id*1e6
-let idd_ua = idda_ua + iddd_ua
-
-* ramp amplitude and the charge and discharge times of one period
 meas tran ct_max max v(xdut.xcore.ct) from=tc1 to=tc2
 meas tran ct_min min v(xdut.xcore.ct) from=tc1 to=tc2
-meas tran vo_up   when v(xdut.vo)=vh rise=1 from=tc1
-meas tran vo_down when v(xdut.vo)=vh fall=1 from=vo_up
-meas tran vo_next when v(xdut.vo)=vh rise=1 from=vo_down
-let t_dis = vo_down - vo_up
-let t_chg = vo_next - vo_down
+meas tran vref_mean avg v(xdut.vref) from=tc1 to=tc2
 
-* static window from the fixture
-meas tran win_hi max v(xfix.ct) from=100u to=220u
-meas tran win_lo min v(xfix.ct) from=100u to=220u
-let window_mv = (win_hi - win_lo)*1e3
-let vpp = ct_max - ct_min
-let td_us = (vpp - (win_hi - win_lo))/(vpp/t_chg + vpp/t_dis)*1e6
-let duty_pct = 100*t_dis/(t_dis + t_chg)
-
-* CLKR edges, 10 to 90 percent
 let t_edge = tc1 + 2u
 let v10 = 0.1*@vdda[dc]
 let v90 = 0.9*@vdda[dc]
@@ -95,6 +164,106 @@ meas tran r10 when v(xdut.clkr)=v10 rise=1 from=t_edge
 meas tran r90 when v(xdut.clkr)=v90 rise=1 from=t_edge
 meas tran f90 when v(xdut.clkr)=v90 fall=1 from=t_edge
 meas tran f10 when v(xdut.clkr)=v10 fall=1 from=t_edge
+
+* ----------------------------------------------------------------------
+* Fixture: thresholds as ct less VREF at its own output edges
+* ----------------------------------------------------------------------
+meas tran fix_up    when v(fix_vo)=vh rise=1 from=t_on
+meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
+meas tran u_hi_trip find u_fix at=fix_up
+meas tran u_lo_trip find u_fix at=fix_down
+let half = fix_down - fix_up
+let t_rise1 = fix_up - 0.4*half
+let t_rise2 = fix_up - 0.1*half
+let t_fall1 = fix_up + 0.2*half
+let t_fall2 = fix_up + 0.8*half
+meas tran u_rise1 find u_fix at=t_rise1
+meas tran u_rise2 find u_fix at=t_rise2
+meas tran u_fall1 find u_fix at=t_fall1
+meas tran u_fall2 find u_fix at=t_fall2
+let slope_up = (u_rise2 - u_rise1)/(t_rise2 - t_rise1)
+let slope_down = (u_fall2 - u_fall1)/(t_fall2 - t_fall1)
+
+* ----------------------------------------------------------------------
+* Delay: DUT output edge less its crossing of the static threshold
+* ----------------------------------------------------------------------
+* The fixture's edges come late by its own slope times its delay, which is
+* taken equal to the DUT's. Three passes converge, because the fixture's
+* slope is a small share of the DUT's.
+let td = 0
+repeat 3
+  foreach name $tracked
+    let $name = 1e30
+  end
+  let u_hi = u_hi_trip - slope_up*td
+  let u_lo = u_lo_trip - slope_down*td
+  meas tran t_cross_hi when u_dut=u_hi rise=1 from=tc1
+  meas tran vo_up      when v(xdut.vo)=vh rise=1 from=t_cross_hi
+  meas tran t_cross_lo when u_dut=u_lo fall=1 from=vo_up
+  meas tran vo_down    when v(xdut.vo)=vh fall=1 from=t_cross_lo
+  meas tran vo_next    when v(xdut.vo)=vh rise=1 from=vo_down
+  let td = 0.5*(vo_up - t_cross_hi + vo_down - t_cross_lo)
+end
+
+* pair drains and tail at the trip points
+meas tran d1_hi   find v(xdut.xcore.d1)   at=t_cross_hi
+meas tran d2_hi   find v(xdut.xcore.d2)   at=t_cross_hi
+meas tran tail_hi find v(xdut.xcore.tail) at=t_cross_hi
+meas tran d1_lo   find v(xdut.xcore.d1)   at=t_cross_lo
+meas tran d2_lo   find v(xdut.xcore.d2)   at=t_cross_lo
+meas tran tail_lo find v(xdut.xcore.tail) at=t_cross_lo
+
+* vdsat is estimated on the replicas: both pair devices get the larger
+* share's vdsat, and the replicas' sources sit on VSS, so the body effect
+* of the pair is left out.
+let vdsat_pair = @m.xrpair.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_tail = @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+
+* ----------------------------------------------------------------------
+* Checks
+* ----------------------------------------------------------------------
+foreach name $measured $tracked $replicas
+  let value = $name
+  if value >= 1e30
+    echo "ERROR: measurement $name failed"
+    quit 1
+  end
+end
+if slope_up <= 0 or slope_down >= 0
+  echo "ERROR: the fixture does not ramp both ways"
+  quit 1
+end
+
+* ----------------------------------------------------------------------
+* Headroom
+* ----------------------------------------------------------------------
+let pair_vds = d1_hi - tail_hi
+foreach vds d2_hi-tail_hi d1_lo-tail_lo d2_lo-tail_lo
+  if $vds < pair_vds
+    let pair_vds = $vds
+  end
+end
+let tail_vds = tail_hi
+if tail_lo < tail_vds
+  let tail_vds = tail_lo
+end
+
+* ----------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------
+let f_khz = 4/(tc2 - tc1)/1e3
+let idda_ua = -ia*1e6
+let iddd_ua = -id*1e6
+let idd_ua = idda_ua + iddd_ua
+let td_ns = td*1e9
+let td_share_pct = 400*td*f_khz*1e3
+let window_mv = (u_hi - u_lo)*1e3
+let ramp_mv = (ct_max - ct_min)*1e3
+let t_dis = vo_down - vo_up
+let t_chg = vo_next - vo_down
+let duty_pct = 100*t_dis/(t_dis + t_chg)
+let pair_headroom_mv = (pair_vds - vdsat_pair)*1e3
+let tail_headroom_mv = (tail_vds - vdsat_tail)*1e3
 let clkr_rise_ns = (r90 - r10)*1e9
 let clkr_fall_ns = (f10 - f90)*1e9
 
@@ -102,11 +271,14 @@ echo "f_khz = $&f_khz"
 echo "idd_ua = $&idd_ua"
 echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
-echo "td_us = $&td_us"
+echo "td_ns = $&td_ns"
+echo "td_share_pct = $&td_share_pct"
 echo "window_mv = $&window_mv"
-let ramp_mv = vpp*1e3
 echo "ramp_mv = $&ramp_mv"
+echo "vref_v = $&vref_mean"
 echo "duty_pct = $&duty_pct"
+echo "pair_headroom_mv = $&pair_headroom_mv"
+echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "clkr_rise_ns = $&clkr_rise_ns"
 echo "clkr_fall_ns = $&clkr_fall_ns"
 .endc

@@ -14,3 +14,8 @@ for {set code 0} {$code < 16} {incr code} {
 dict for {name value} [measure::trim_figures $frequencies 100.0] {
     puts "$name = $value"
 }
+
+# the bank sets Itune = (26 + code) Iu
+dict for {name value} [measure::untracked $frequencies 26] {
+    puts "$name = $value"
+}

@@ -237,3 +237,51 @@ proc measure::trim_figures {frequencies target} {
         range_dn_pct   [expr {($centre - [lindex $frequencies 0]) / $centre * 100.0}] \
         range_up_pct   [expr {([lindex $frequencies 15] - $centre) / $centre * 100.0}]]
 }
+
+# Part of the period that does not scale with the bank: T = a/N + b with
+# N = offset + code, fitted through codes 0 and 15 and checked at code 8.
+# Returns b and the fit's miss at code 8, both as shares of T(code 8).
+proc measure::untracked {frequencies offset} {
+    if {[llength $frequencies] != 16} {
+        error "measure: [llength $frequencies] trim frequencies, not 16"
+    }
+    foreach code {0 8 15} {
+        set frequency [lindex $frequencies $code]
+        if {![measure::is_number $frequency] || $frequency <= 0} {
+            error "measure: trim frequency '$frequency' is not a positive number"
+        }
+        set period($code) [expr {1.0 / $frequency}]
+        set inverse($code) [expr {1.0 / ($offset + $code)}]
+    }
+    set a [expr {($period(0) - $period(15)) / ($inverse(0) - $inverse(15))}]
+    set b [expr {$period(0) - $a * $inverse(0)}]
+    set predicted [expr {$a * $inverse(8) + $b}]
+    return [dict create \
+        untracked_pct          [expr {100.0 * $b / $period(8)}] \
+        untracked_residual_pct [expr {100.0 * ($period(8) - $predicted) / $period(8)}]]
+}
+
+# --------------------------------------------------------------------------
+# Mismatch
+# --------------------------------------------------------------------------
+# Mean, sample standard deviation and their ratio
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "measure: [llength $values] values, at least two needed for a spread"
+    }
+    foreach value $values {
+        if {![measure::is_number $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / [llength $values]}]
+    if {$mean == 0} {
+        error "measure: the mean is zero, no relative spread"
+    }
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / ([llength $values] - 1))}]
+    return [dict create mean $mean sigma $sigma sigma_over_mean [expr {$sigma / abs($mean)}]]
+}

@@ -160,6 +160,55 @@ test trim-negative {a negative frequency fails} -body {
 } -returnCodes error -match glob -result {*not a positive number*}
 
 # --------------------------------------------------------------------------
+# Untracked part of the period
+# --------------------------------------------------------------------------
+# T = a/N + b over N = 26 + code, as frequencies
+proc bank_law {a b} {
+    set result {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend result [expr {1.0 / ($a / (26.0 + $code) + $b)}]
+    }
+    return $result
+}
+
+test untracked-none {a period that scales with 1/N has no untracked part} -body {
+    set figures [measure::untracked [bank_law 340.0 0.0] 26]
+    list [near [dict get $figures untracked_pct] 0.0 1e-9] \
+        [near [dict get $figures untracked_residual_pct] 0.0 1e-9]
+} -result {1 1}
+
+test untracked-positive {b = 0.5 against T(8) = 10.5} -body {
+    set figures [measure::untracked [bank_law 340.0 0.5] 26]
+    list [near [dict get $figures untracked_pct] [expr {100 * 0.5 / 10.5}] 1e-9] \
+        [near [dict get $figures untracked_residual_pct] 0.0 1e-9]
+} -result {1 1}
+
+test untracked-negative {b = -0.3 against T(8) = 9.7 keeps its sign} -body {
+    set figures [measure::untracked [bank_law 340.0 -0.3] 26]
+    near [dict get $figures untracked_pct] [expr {-100 * 0.3 / 9.7}] 1e-9
+} -result 1
+
+test untracked-offset {the bank offset is used, not the code alone} -body {
+    set figures [measure::untracked [bank_law 340.0 0.0] 13]
+    expr {abs([dict get $figures untracked_pct]) > 1}
+} -result 1
+
+test untracked-residual {code 8 two percent fast misses the fit by two percent} -body {
+    set frequencies [bank_law 340.0 0.5]
+    lset frequencies 8 [expr {[lindex $frequencies 8] * 1.02}]
+    set figures [measure::untracked $frequencies 26]
+    near [dict get $figures untracked_residual_pct] -2.0 1e-9
+} -result 1
+
+test untracked-garbled {a word at code 15 fails} -body {
+    measure::untracked [lreplace [bank_law 340.0 0.5] 15 15 nan] 26
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test untracked-count {fifteen frequencies fail} -body {
+    measure::untracked [lrange [bank_law 340.0 0.5] 0 14] 26
+} -returnCodes error -match glob -result {*not 16*}
+
+# --------------------------------------------------------------------------
 # Readers
 # --------------------------------------------------------------------------
 test table-known {a wrdata table is read by column name} -body {

@@ -37,8 +37,27 @@ test trim-post-known {linear trim read from a run log} -setup {
     list [dict get $f trim_code] [near [dict get $f f_trim_khz] [expr {96.0 * 35 / 34}] 1e-6] \
         [near [dict get $f step_max_pct] [expr {100.0 / 34}] 1e-6] \
         [near [dict get $f range_dn_pct] [expr {800.0 / 34}] 1e-6] \
-        [near [dict get $f range_up_pct] [expr {700.0 / 34}] 1e-6]
-} -result {9 1 1 1 1}
+        [near [dict get $f range_up_pct] [expr {700.0 / 34}] 1e-6] \
+        [near [dict get $f untracked_pct] 0.0 1e-6] \
+        [near [dict get $f untracked_residual_pct] 0.0 1e-6]
+} -result {9 1 1 1 1 1 1}
+
+# T = 1000/N + 0.3 in us, printed in the bench's order of codes
+test trim-post-untracked {untracked part from a run log in Gray order} -setup {
+    file mkdir $work/gray
+    set handle [open $work/gray/run.log w]
+    foreach code {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8} {
+        puts $handle "f_code_$code = [expr {1e3 / (1000.0 / (26 + $code) + 0.3)}]"
+        puts $handle "hold_us_code_$code = 60"
+    }
+    close $handle
+} -body {
+    set f [run_post trim_post.tcl $work/gray]
+    set period8 [expr {1000.0 / 34 + 0.3}]
+    list [near [dict get $f untracked_pct] [expr {100 * 0.3 / $period8}] 1e-4] \
+        [near [dict get $f untracked_residual_pct] 0.0 1e-4] \
+        [near [dict get $f range_up_pct] [expr {100 * ($period8 / (1000.0 / 41 + 0.3) - 1)}] 1e-4]
+} -result {1 1 1}
 
 test trim-post-missing-code {a run log without code 12 fails} -setup {
     file mkdir $work/short
