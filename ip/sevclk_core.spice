@@ -7,12 +7,20 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* four 24.6 x 24.6 um MIM plates, about 4.9 pF, centre code 8 on 100 kHz with
-* 4 td, nearly half the period, included; bottom plate (c1) on VSS
-xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-xct3 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-xct4 ct VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+* twelve 19.5 x 19.5 um MIM plates, about 9.1 pF; code 8 lands on 100 kHz
+* with the comparator delay included; bottom plate (c1) on VSS
+xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct10 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct11 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct12 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,38 +47,39 @@ xvbn vob VO VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * --------------------------------------------------------------------------
 * Comparator bias
 * --------------------------------------------------------------------------
-* ITAIL into a diode; tail copies it 1:1
+* ITAIL, a quarter of the tail, into a one-unit diode; tail of four units
 xbd  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboff ITAIL ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
-* wide pair in weak inversion, so the window follows n kT/q; the cell in
-* moderate inversion makes it about 82 mV at typical
-xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-VT pair in weak inversion, so the window follows n kT/q (about 50 mV
+* at typical). Its lower VGS keeps the tail near 0.2 V on a 0.65 V VREF.
+xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --------------------------------------------------------------------------
 * Four-transistor hysteresis cell, rH = 2
 * --------------------------------------------------------------------------
-* 16 um2 units: the window goes as ln(rH), so the units' mismatch sets most
-* of the frequency spread
-xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Narrow, long low-VT units in strong inversion. The ratio matches to about
+* 2 % a unit at 5 um2 with four unit gates on each cell node, and the active level
+* sits about 0.8 V below VDDA, which leaves the pair its headroom at 1.62 V.
+xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Output devices
 * --------------------------------------------------------------------------
 * d2 side into a diode, mirrored against the d1 side: VO high when ct is high.
-* Twice the cell current drives the switches and the output stage.
-xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One cell unit a side, so the output branch runs at the cell current.
+xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator idle in power-down: cell nodes up, VO low
 xpd1 d1 ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

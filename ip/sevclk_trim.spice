@@ -77,14 +77,13 @@ xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.2
 * --------------------------------------------------------------------------
 * Comparator bias copy
 * --------------------------------------------------------------------------
-* ITAIL = (52 + 3 code) Iu. The comparator delay has a part that does not
-* scale with ITAIL, about 0.5 us at typical; three units a code step make
-* the delay fall faster than 1/Itune and keep the trim linear.
-xtf  ITAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=52 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0  ITAIL gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1  ITAIL gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=6 m=6   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2  ITAIL gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3  ITAIL gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ITAIL = (11 + code) Iu, a quarter of the comparator tail. It rises faster
+* than Itune, so the comparator delay falls close to 1/Itune over the codes.
+xtf  ITAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=11 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0  ITAIL gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=1 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1  ITAIL gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2  ITAIL gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3  ITAIL gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate-line wiring
 cvbn vbn VSS 5f
