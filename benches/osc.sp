@@ -9,14 +9,15 @@ sevclk osc: gated clock frequency, current, window and comparator delay at code 
 * --------------------------------------------------------------------------
 * Bank copies and replica sizes
 * --------------------------------------------------------------------------
-* ITAIL at code 8 in units of the bank, now (52 + 3 code)
-.param tail_units = 76
+* ITAIL at code 8 in units of the bank, now (11 + code)
+.param tail_units = 19
 .param ramp_units = 8
-* sizes of the core's input pair and tail devices
+* the core's input pair and tail unit, and the tail's units per ITAIL
 .param pair_w = 4
 .param pair_l = 1
 .param tail_w = 2
 .param tail_l = 4
+.param tail_mult = 4
 
 * --------------------------------------------------------------------------
 * Supplies and pins
@@ -77,11 +78,12 @@ xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * --------------------------------------------------------------------------
 * The tail replica shares the gate line of the fixture's tail, so it carries
 * the tail current. A 3:2 mirror gives the pair replica the larger pair
-* current at the trip point, rH/(rH + 1) of the tail for rH = 2.
-xrtail rtail fix_itail 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current at the trip point, rH/(rH + 1) of the tail for rH = 2. The pair
+* replica must be the pair's device type.
+xrtail rtail fix_itail 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} mult={tail_mult} m={tail_mult} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrmin  rtail rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrmout rpair rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .option method=gear
 
@@ -216,7 +218,7 @@ meas tran tail_lo find v(xdut.xcore.tail) at=t_cross_lo
 * vdsat is estimated on the replicas: both pair devices get the larger
 * share's vdsat, and the replicas' sources sit on VSS, so the body effect
 * of the pair is left out.
-let vdsat_pair = @m.xrpair.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_pair = @m.xrpair.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_tail = @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 
 * ----------------------------------------------------------------------
