@@ -71,6 +71,73 @@ fix. Entries are grouped by block.
    steps scattered by 20 %. The trim bench now measures three periods from
    25 us after each change.
 
+1.9 Comparator delay set by the passage through the trip point
+   With Ct back near 10 pF the comparator delay stayed near a third of the
+   period. Waveforms of the cell show why. Up to the static trip point the
+   idle node follows the ramp. At the trip point the cross-coupled device on
+   that node saturates, so the node has no restoring force, and it falls only
+   by the excess pair current that the ramp adds after the trip. The loop
+   closes only when the node reaches the turn-on level of the idle diode and
+   of the other cross-coupled device, about VT below VDDA. A node of
+   capacitance C that must travel dV before the loop closes takes about
+   td = sqrt(2 C dV / ((1 + rH) g S)), where g is the pair's differential
+   transconductance at the trip point and S the ramp slope. In the relaxation
+   loop g S is about (2/3) ITAIL f, so td f grows as sqrt(C dV f / ITAIL).
+   The formula gives 0.7 us for a 100 fF node, a 0.25 V travel, 342 nA and a
+   15 mV/us ramp, as simulated. Three ideas were tried at this cause, each in
+   a bench of the cell alone (pair, cell and output devices, 342 nA tail,
+   15 mV/us ramp, typical) and then in the whole core:
+
+   - Smaller nodes (narrow, long units, w=0.42 l=8 standard VT instead of
+     w=2 l=8): td 1.96 us to 0.91 us in the cell bench, 0.71 us in the core
+     at 4.9 pF.
+   - A shorter travel (low-VT units, so the idle diode turns on closer to
+     the trip level): 0.68 us in the cell bench, 0.61 us in the core.
+   - Regeneration through capacitors (a detector on each cell node driving
+     a 10 to 30 fF capacitor into the other node): the cell then trips
+     before the static trip point, by up to 35 mV, because the detector must
+     fire above the trip level to gain anything, so the window is no longer
+     the cell's.
+
+   A fourth idea, a tail boost driven by the cell itself (a stack of two
+   low-VT devices on d1 and d2 that conducts only while both nodes are low,
+   mirrored into the tail), gave 0.96 us to 0.20 us in the cell bench with
+   the low-VT l=12 units. The boost flows already near the trip point,
+   where the idle diode of a low-VT cell conducts, so the static threshold
+   moved by 1.4 to 4.6 mV, up to a fifth of the half window, with the boost
+   strength. It was not kept.
+
+   A larger tail helps only as its square root (1 uA gave 0.58 us), and a
+   node small enough for 4 td under 5 % of the period (a few fF) mismatches
+   by tens of percent. The delay share therefore stays near 35 to 50 % of
+   the period and stays open with its figure.
+
+1.10 VREF moved by the comparator pair
+   VREF is a diode stack on two units, about 9 nA, so it is a node of several
+   megohms. When the pair switches, its tail node moves and couples into VREF
+   through the gate of the reference-side device. With VREF replaced by a
+   stiff source in a trial bench the delay fell by about 130 ns at typical.
+   A decoupling capacitor large enough to hold VREF would take tens of
+   microseconds to charge at start-up, so it was not added.
+
+1.11 Frequency spread from the PTAT amplifier
+   Over 12 mismatch samples of the whole circuit the frequency followed the
+   supply current: the current spread was about 6 % and the ratio of
+   frequency to current spread only 1.4 to 2.7 %. The spread therefore comes
+   from the PTAT current, and there mostly from the amplifier's low-VT input
+   pair (32 um2 a side, about 2.7 mV of offset against a 54 mV dVBE), not
+   from the hysteresis cell.
+
+1.12 Trim law with a large comparator delay
+   With ITAIL a fixed multiple of the bank, (26 + code) units, the delay fell
+   only slightly with the code and code 15 reached 18 % above code 8. A
+   steeper law makes the delay follow 1/Itune but lets the window grow at the
+   low codes, where ITAIL is small. Simulated at typical (code 0, 8, 15, one
+   transient each): (15 + code) units at 1:3 gave 22.9 % down and 19.1 % up,
+   (8 + code) units at 1:4 gave 26.7 % down and 20.9 % up, and
+   (11 + code) units at 1:4, the one kept, 24.5 % down and 20.2 % up, so the
+   largest step is then at the low codes.
+
 2. PTAT core
 ============
 
