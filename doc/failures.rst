@@ -131,12 +131,21 @@ fix. Entries are grouped by block.
 1.12 Trim law with a large comparator delay
    With ITAIL a fixed multiple of the bank, (26 + code) units, the delay fell
    only slightly with the code and code 15 reached 18 % above code 8. A
-   steeper law makes the delay follow 1/Itune but lets the window grow at the
-   low codes, where ITAIL is small. Simulated at typical (code 0, 8, 15, one
-   transient each): (15 + code) units at 1:3 gave 22.9 % down and 19.1 % up,
-   (8 + code) units at 1:4 gave 26.7 % down and 20.9 % up, and
-   (11 + code) units at 1:4, the one kept, 24.5 % down and 20.2 % up, so the
-   largest step is then at the low codes.
+   steeper law makes the delay follow 1/Itune more closely, but the window
+   of the low-VT cell also grows where ITAIL is small. The ``trim`` bench at
+   typical gave, for ITAIL = (A + code) units mirrored 1:4:
+
+   ====  ===========  ============  ==========
+   A     step max     range down    range up
+   ====  ===========  ============  ==========
+   11    3.17 %       24.27 %       20.08 %
+   13    3.01 %       23.32 %       19.56 %
+   15    2.89 %       22.62 %       19.14 %
+   ====  ===========  ============  ==========
+
+   The ratio of range up to largest step stays between 6.3 and 6.6 where
+   6.67 is needed, so no value of A meets both rows. A = 11 is kept, because
+   it meets the range at every corner and puts the tail at 76 units.
 
 2. PTAT core
 ============
