@@ -181,3 +181,127 @@ Budgets that the reader recomputed and found sound: the frequency at code 8
 the steering diode levels against Ct, the charge switch at the start
 overshoot, the running current of about 1.6 uA by block, the wake gate's
 sequences and the wake time at slow.
+
+4. Review of the first circuit
+==============================
+
+The first circuit was read as at a design review, from its netlists, decks,
+its whole sign-off run and waveforms at the corners named below, and the
+revised plan was then worked through by a reader with the specification and
+the first circuit's figures. The table lists each failing case, what was
+changed, and the bench that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - At typical and code 8 the ramp spans 154 mV against a static window
+       of about 79 mV, the cell nodes swing 0.64 to 1.78 V on about 0.4 pF,
+       and td is 1.2 us, so 4 td is 48 % of the period. Ct had been halved
+       to 4.9 pF to centre code 8, and the trim is concave.
+     - Breaks trim step and range up, Ct off its 10 pF
+     - Ct is back at about 9.1 pF. The cell units are low-VT w=0.42 l=12
+       (four unit gates a node) and the output branch runs at the cell
+       current. td is still 0.9 to 1.3 us, because the idle node crosses
+       its last 0.25 V on the slowly growing excess pair current (design
+       failure notes, 1.9). The delay share stays open near 45 %.
+     - ``osc`` prints td and the delay share (row ``td_share``) at every
+       corner.
+   * - D2
+     - The window fixtures of ``osc`` and ``trim`` ran on an ideal 0.7 V
+       VREF and a behavioural ITAIL, under a threshold that the circuit's
+       ramp never reached.
+     - Delay figure unfounded
+     - The ``osc`` fixture core runs on the circuit's own VREF and on unit
+       copies of its bank on VBP, switched on after the measured periods.
+       ``trim`` has no fixture.
+     - ``osc`` at every corner.
+   * - D3
+     - ``ptat_start`` judged the typical law with a 20 % band, so the fast
+       corner's low R read as a dead core.
+     - False failure of the start row and of the planted fault
+     - Each sequence is judged against (kT/q) ln 8 / R, with R read from a
+       copy of the resistor string in the same deck.
+     - ``ptat_start``, ``ptat_loop`` and the planted start-up fault at every
+       corner.
+   * - D4
+     - The comparator's reference diode took the whole ITAIL and the tail
+       copied it 1:1, so the bias cost twice the tail.
+     - Margin on running current
+     - The bank sends (11 + code) units, a quarter of the tail, into a
+       one-unit diode, and the tail is four units. The IP draws 1.14 uA at
+       typical against 1.55 uA before.
+     - ``osc`` at typical.
+   * - D5
+     - f_sigma was 4.84 % over 30 samples, with a sampling spread of about
+       13 % of itself.
+     - Margin on frequency spread
+     - 4.32 % over the same 30 samples with the new core. Most of the
+       spread is the PTAT current (design failure notes, 1.11).
+     - ``osc`` with 30 samples in CI; ``make mismatch`` with 200 samples.
+   * - D6
+     - One 16-code trim transient took 868 s of the 23-minute run.
+     - CI time
+     - Each code is held until two windows agree, so a trim run takes
+       about 5 minutes.
+     - Bench times in the README.
+   * - D7
+     - ``drift`` measured three periods from 60 us with no check that the
+       oscillator had started, and read -7.7 % at fast, 70 C, 1.62 V where
+       the settled figure is +5.9 %.
+     - Wrong drift figure at one point
+     - Both frequencies come from windows that agree within 0.2 %, or the
+       run fails.
+     - ``drift`` at every point.
+   * - D8
+     - At fast, 70 C, 1.62 V the PTAT core was still at 0.2 nA 50 us after
+       EN, and no row ran there.
+     - Start and wake margin at an allowed crossing
+     - The start-up was reworked (design failure notes, section 2), and
+       project rows run ``ptat_start`` and ``wake`` at fast and 1.62 V.
+     - Rows ``ptat_start_fast_low_supply`` and ``t_wake_fast_low_supply``.
+   * - D9
+     - A clamp on the idle cell node lets the idle side carry current and
+       pulls the trip ratio below rH unevenly over the corners.
+     - Breaks the corner frequency and drift
+     - No clamp is used. The low-VT cell's own idle diode conducts a little
+       at the trip point, which is seen as a window that moves with ITAIL
+       (design failure notes, 1.12).
+     - ``osc`` window at every corner.
+   * - D10
+     - Strong-inversion cell devices raise VSG, and at slow a standard-VT
+       cell leaves the pair too little drain voltage.
+     - Breaks the comparator at slow
+     - Low-VT cell units (about 0.8 V VSG) and a low-VT pair. The pair has
+       447 mV and the tail 145 mV above saturation at slow.
+     - Rows ``comparator_pair_headroom`` and ``comparator_tail_headroom``
+       (90 mV) at every corner.
+   * - D11
+     - The trim's untracked band is -1.4 % to +2.3 % of the period, not
+       +-1.5 %, and with 4 td at 5 % there is no margin.
+     - Breaks trim step or range up
+     - ITAIL = (11 + code) units. The untracked part is -1.3 % at typical
+       and -2.1 % at slow, so the largest step is 3.15 to 3.22 % while the
+       range up is met. The row stays open.
+     - ``trim`` prints the untracked part from codes 0, 8 and 15.
+   * - D12
+     - A band around the corner's settled value passes a creeping core or a
+       stable wrong state, and one start sequence ended 60 us after its
+       trigger.
+     - ``ptat_start`` could pass a failed start
+     - Corner law within 10 % at 50 us and after, every sequence at least
+       300 us past its trigger.
+     - ``ptat_start`` at every corner.
+   * - D13
+     - The block budgets summed above the total, and each 100 nA of ITAIL
+       cost about 270 nA of supply.
+     - Margin on running current
+     - Reference at a quarter of the tail, output branch at the cell
+       current. Block currents are in the README.
+     - ``osc`` at typical.
