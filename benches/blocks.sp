@@ -1,0 +1,87 @@
+sevclk blocks: supply current of each analog block at code 8
+* ==========================================================================
+* blocks.sp                per-block supply current while running
+* ==========================================================================
+.include $ROOT/build/sevclk_wake.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* --------------------------------------------------------------------------
+* Supplies, one sense source a block
+* --------------------------------------------------------------------------
+vdda   vdda 0 {vdd}
+vddd   vddd 0 {vdd}
+vsptat vdda sup_ptat 0
+vstrim vdda sup_trim 0
+vscore vdda sup_core 0
+vsout  vdda sup_out  0
+
+* --------------------------------------------------------------------------
+* Pins
+* --------------------------------------------------------------------------
+ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
+ren  en_drive en 1k
+cen  en 0 200f
+
+vt3  t3_drive 0 {vdd}
+rt3  t3_drive t3 1k
+rt2  t2 0 1k
+rt1  t1 0 1k
+rt0  t0 0 1k
+
+* --------------------------------------------------------------------------
+* The IP's blocks, wired as at the top level
+* --------------------------------------------------------------------------
+xptat sup_ptat 0 ena enab vbp vref rdy                              sevclk_ptat
+xtrim sup_trim 0 ena enab vbp start t3 t2 t1 t0 ichg idis itail     sevclk_trim
+xcore sup_core 0 ena enab vref ichg idis itail vo start             sevclk_core
+xout  sup_out  0 ena enab vbp vo clkr                               sevclk_out
+xwake vddd 0 en rdy clkr clk ena                                    sevclk_wake
+
+cwvbp   vbp   0 30f
+cwenab  enab  0 20f
+cwena   ena   0 15f
+cwvref  vref  0 5f
+cwrdy   rdy   0 10f
+cwichg  ichg  0 5f
+cwidis  idis  0 5f
+cwitail itail 0 5f
+cwvo    vo    0 3f
+cwstart start 0 3f
+cwclkr  clkr  0 10f
+
+xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
+xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
+cload  clk 0 10f
+
+.option method=gear
+
+.control
+set num_threads=1
+save v(clkr) i(vsptat) i(vstrim) i(vscore) i(vsout)
+tran 20n 170u
+
+* four periods once the core has settled
+let vh = 0.5*@vdda[dc]
+let tc1 = -1
+let tc2 = -1
+meas tran tc1 when v(clkr)=vh rise=1 from=110u
+meas tran tc2 when v(clkr)=vh rise=5 from=110u
+if tc1 < 0 or tc2 < 0
+  echo "ERROR: fewer than five CLKR edges after 110 us"
+  quit 1
+end
+
+meas tran iptat avg i(vsptat) from=tc1 to=tc2
+meas tran itrim avg i(vstrim) from=tc1 to=tc2
+meas tran icore avg i(vscore) from=tc1 to=tc2
+meas tran iout  avg i(vsout)  from=tc1 to=tc2
+let ptat_na = iptat*1e9
+let trim_na = itrim*1e9
+let core_na = icore*1e9
+let out_na  = iout*1e9
+echo "ptat_na = $&ptat_na"
+echo "trim_na = $&trim_na"
+echo "core_na = $&core_na"
+echo "out_na = $&out_na"
+.endc
+.end
