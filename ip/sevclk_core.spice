@@ -7,20 +7,20 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* twelve 19.5 x 19.5 um MIM plates, about 9.1 pF; code 8 lands on 100 kHz
+* twelve 20 x 20 um MIM plates, about 9.6 pF; code 8 lands on 100 kHz
 * with the comparator delay included; bottom plate (c1) on VSS
-xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct10 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct11 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct12 ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct10 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct11 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct12 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,21 +63,22 @@ xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * --------------------------------------------------------------------------
 * Four-transistor hysteresis cell, rH = 2
 * --------------------------------------------------------------------------
-* Narrow, long low-VT units in strong inversion. The ratio matches to about
-* 2 % a unit at 5 um2 with four unit gates on each cell node, and the active level
-* sits about 0.8 V below VDDA, which leaves the pair its headroom at 1.62 V.
-xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Narrow, long units in strong inversion: the ratio matches to about 2 % a
+* unit with four unit gates on each cell node. Low-VT units would sit closer
+* to their turn-on level at the trip point, so their idle diode conducts
+* there and the window loses its kT/q law at 70 C.
+xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Output devices
 * --------------------------------------------------------------------------
 * d2 side into a diode, mirrored against the d1 side: VO high when ct is high.
 * One cell unit a side, so the output branch runs at the cell current.
-xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
