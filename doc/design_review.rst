@@ -206,11 +206,12 @@ changed, and the bench that now covers it.
        and td is 1.2 us, so 4 td is 48 % of the period. Ct had been halved
        to 4.9 pF to centre code 8, and the trim is concave.
      - Breaks trim step and range up, Ct off its 10 pF
-     - Ct is back at about 9.1 pF. The cell units are low-VT w=0.42 l=12
-       (four unit gates a node) and the output branch runs at the cell
-       current. td is still 0.9 to 1.3 us, because the idle node crosses
-       its last 0.25 V on the slowly growing excess pair current (design
-       failure notes, 1.9). The delay share stays open near 45 %.
+     - Ct is back at about 9.6 pF. The cell units are w=0.42 l=8 (four unit
+       gates a node) and the output branch runs at the cell current. td is
+       still about 1 us, because the idle node lags the ramp after the trip
+       point and is pulled down only by the slowly growing excess pair
+       current (design failure notes, 1.9). The delay share stays open at
+       35 to 46 %.
      - ``osc`` prints td and the delay share (row ``td_share``) at every
        corner.
    * - D2
@@ -270,16 +271,15 @@ changed, and the bench that now covers it.
      - A clamp on the idle cell node lets the idle side carry current and
        pulls the trip ratio below rH unevenly over the corners.
      - Breaks the corner frequency and drift
-     - No clamp is used. The low-VT cell's own idle diode conducts a little
-       at the trip point, which is seen as a window that moves with ITAIL
-       (design failure notes, 1.12).
+     - No clamp is used. A low-VT cell was tried and dropped, because its
+       own idle diode conducts at the trip point (case E1 below).
      - ``osc`` window at every corner.
    * - D10
      - Strong-inversion cell devices raise VSG, and at slow a standard-VT
        cell leaves the pair too little drain voltage.
      - Breaks the comparator at slow
-     - Low-VT cell units (about 0.8 V VSG) and a low-VT pair. The pair has
-       447 mV and the tail 145 mV above saturation at slow.
+     - A low-VT pair keeps the tail near 0.2 V. With w=0.42 l=8 cell units
+       the pair has 221 mV and the tail 142 mV above saturation at slow.
      - Rows ``comparator_pair_headroom`` and ``comparator_tail_headroom``
        (90 mV) at every corner.
    * - D11
@@ -305,3 +305,62 @@ changed, and the bench that now covers it.
      - Reference at a quarter of the tail, output branch at the cell
        current. Block currents are in the README.
      - ``osc`` at typical.
+
+5. Review of the changed core
+=============================
+
+The changed core (Ct of twelve plates, a low-VT l=12 cell, ITAIL =
+(A + code) units at 1:4, and the claim that no four-transistor cell meets
+the delay budget at this current) was given to a reader with only the
+specification, the plan and a description of the change. The reader worked
+cases with a bench of the cell alone (pair, cell, output devices, ideal tail
+and ramp) at the kit's corners. The table lists what was found and what was
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - With low-VT l=12 units the idle diode sits 74 mV above its turn-on
+       level at the trip point at typical and 174 mV at ff, 70 C, 1.62 V,
+       and carries 5 to 11 % of the active current. The window is 0.75 of
+       the ideal cell's at typical and 0.60 at ff, 70 C, 1.62 V, so the
+       comparator alone moves f by +6.3 to +9.4 % at 70 C.
+     - Uses most of the drift margin, breaks the drift stretch row
+     - Cell units changed to pfet_01v8 w=0.42 l=8. The reader found the
+       trip ratio within 0.77 to 0.80 of ideal at 15 corner, temperature
+       and supply points. The pair keeps 214 mV at fast and 1.62 V in the
+       whole circuit.
+     - ``drift`` at every point; ``osc`` headroom rows.
+   * - E2
+     - No A in ITAIL = (A + code) units meets both trim rows. With A = 11
+       the steps run from 3.25 % at code 0 to 2.88 % at code 15, with
+       A = 14 the range up is 19.55 %. A linear trim leaves about 5 % of
+       step variation, a delay of 40 to 50 % of the period that does not
+       follow 1/Itune takes about 12 %.
+     - Breaks trim step or trim range up
+     - None within the change. ``trim_step`` stays open with its figure.
+     - ``trim`` at every corner.
+   * - E3
+     - The delay law td f ~ sqrt(C dV f / ITAIL) does not match the models:
+       td goes as ITAIL^-0.35 and as the ramp slope^-0.34.
+     - A wrong law gives a wrong A
+     - A is chosen from the ``trim`` bench at every corner, not from the
+       law. The design failure notes keep the law only as an estimate.
+     - ``trim`` prints the untracked part.
+   * - E4
+     - No sizing tried reaches 4 td under 5 % of the period with the cell's
+       threshold spread under 2.5 %: low-VT l=0.5 gives 7.6 % at a 56 %
+       spread, pfet_01v8 l=8 at 1 uA of tail gives 25 %.
+     - The plan's delay budget cannot be met
+     - None. The delay-share row stays open with its best figure.
+     - ``osc`` at every corner.
+
+The reader did not run the whole circuit, the trim at slow and fast, a
+mismatch run, an hvt cell or layout parasitics.
