@@ -5,12 +5,14 @@ ptat_start: PTAT core start-up from the zero-current state
 .option num_threads=1
 .option method=gear
 
-* Three copies of the block run side by side, one sequence each:
-*   1  EN rises at 20 us from the EN-low operating point
-*   2  supply ramps from 0 to VDD over 1 ms with EN tied high
-*   3  running at the operating point, EN low from 20 us to 21 us
-* Each must reach the design current within 50 us of its trigger (EN
-* rising, the end of the ramp, EN rising again).
+* Three copies of the block run side by side, one sequence each. Each is
+* judged from 50 us after its trigger to the end of the run, at least 300 us
+* later, against the corner's own law (kT/q)*ln(8)/R.
+*
+*   sequence  start                       trigger
+*   1         EN-low operating point      EN rises at 20 us
+*   2         supply at 0 V, EN high      ramp ends at 1000 us
+*   3         running operating point     EN rises again at 21 us, after 1 us low
 
 * --------------------------------------------------------------------------
 * Sequence 1
@@ -52,45 +54,64 @@ cvref3 vref3 0 10f
 cenab3 enab3 0 30f
 crdy3  rdy3  0 5f
 
-* absolute temperature for the design law
+* --------------------------------------------------------------------------
+* Reference resistor
+* --------------------------------------------------------------------------
+* Same segments as the block's string, so it carries the corner, the
+* temperature and the resistor corner of the run. The poly model has no
+* voltage coefficient, so the bias level does not matter.
+vrref rref0 0 dc 0.1
+xrr1  rref0  rref1  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr2  rref1  rref2  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr3  rref2  rref3  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr4  rref3  rref4  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr5  rref4  rref5  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr6  rref5  rref6  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr7  rref6  rref7  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr8  rref7  rref8  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr9  rref8  rref9  0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr10 rref9  rref10 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr11 rref10 rref11 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr12 rref11 rref12 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr13 rref12 rref13 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr14 rref13 rref14 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr15 rref14 rref15 0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+xrr16 rref15 0      0 sky130_fd_pr__res_high_po w=0.5 l=47.4
+
+* absolute temperature
 btk tk 0 v=temper+273.15
 rtk tk 0 1
-
-.nodeset v(vbp3)={vdd-0.9}
 
 .control
 set num_threads=1
 
 * --------------------------------------------------------------------------
-* Operating point
+* Operating point and corner law
 * --------------------------------------------------------------------------
-* Design law: I_core = 108 nA * T / 300.15 K, band +-20 %.
+* The DC solver does not converge reliably through the start-up logic, so
+* the operating point is the end of a 200 us transient from rest.
+optran 0 0 0 0.1u 200u 0
 op
-let idesign = 108e-9 * v(tk) / 300.15
-let low     = 0.8 * idesign
-let high    = 1.2 * idesign
-let iop1    = @m.xdut1.xcore1.msky130_fd_pr__pfet_01v8[id]
-let iop3    = @m.xdut3.xcore1.msky130_fd_pr__pfet_01v8[id]
-if iop1 > 0.01 * idesign
+let rref    = 0.1 / abs(i(vrref))
+let vt      = 8.617333e-5 * v(tk)
+let ilaw    = vt * ln(8) / rref
+let low     = 0.9 * ilaw
+let high    = 1.1 * ilaw
+let ilaw_na = ilaw * 1e9
+set ilaw = $&ilaw
+let rref_kohm = rref / 1000
+echo "ilaw_na = $&ilaw_na"
+echo "rref_kohm = $&rref_kohm"
+
+let iop1 = @m.xdut1.xcore1.msky130_fd_pr__pfet_01v8[id]
+if iop1 > 0.01 * ilaw
   echo "ERROR: sequence 1 does not start from zero current"
   quit 1
 end
-* The nodeset only suggests the running point. With a working start-up it
-* is the only one; without, the operating point may be the dead state, and
-* then the core was never running before the pulse.
-let running3 = (iop3 ge low) and (iop3 le high)
-if running3 = 0
-  echo "sequence 3 bias point is not the running one"
-end
-let vsupply = v(vdd1)
 
-* block current with EN low, start-up included
-let ipd_na = abs(i(vblk1)) * 1e9
-echo "ipd_na = $&ipd_na"
-
+let halfv = v(vdd1) / 2
 set low  = $&low
 set high = $&high
-let halfv   = vsupply / 2
 set half = $&halfv
 
 * --------------------------------------------------------------------------
@@ -99,104 +120,125 @@ set half = $&halfv
 save @m.xdut1.xcore1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut2.xcore1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut3.xcore1.msky130_fd_pr__pfet_01v8[id]
-save rdy1 rdy2 rdy3 vdd2
-tran 0.5u 1060u 0 0.5u
+save rdy1 rdy2 rdy3 i(vblk1)
+tran 0.5u 1300u 0 0.5u
 
 let i1 = @m.xdut1.xcore1.msky130_fd_pr__pfet_01v8[id]
 let i2 = @m.xdut2.xcore1.msky130_fd_pr__pfet_01v8[id]
 let i3 = @m.xdut3.xcore1.msky130_fd_pr__pfet_01v8[id]
-
-* --------------------------------------------------------------------------
-* Start times
-* --------------------------------------------------------------------------
-* A sequence has started once the core branch crosses 80 % of design, no
-* later than 50 us after its trigger, and is inside the band at that time.
-* The start time is that of the first crossing, printed even when the
-* current leaves the band again.
-* Sequence 2 counts from the end of the ramp; it is negative when the core
-* settles during the ramp.
 let started = 1
 
-let cross1 = -1
-meas tran cross1 when i1=$low rise=1 from=20u
-let iend1 = -1
-meas tran iend1 find i1 at=70u
-let rdyv1 = -1
-meas tran rdyv1 find v(rdy1) at=70u
-let ok1 = (cross1 gt 0) and (cross1 le 70u) and (iend1 ge $low) and (iend1 le $high)
-if cross1 > 0
-  let t_start1_us = (cross1 - 20u) * 1e6
-  echo "t_start1_us = $&t_start1_us"
-end
-if ok1 = 0
-  let started = 0
-end
-
-let cross2 = -1
-meas tran cross2 when i2=$low rise=1
-let iend2 = -1
-meas tran iend2 find i2 at=1050u
-let rdyv2 = -1
-meas tran rdyv2 find v(rdy2) at=1050u
-let ok2 = (cross2 gt 0) and (cross2 le 1050u) and (iend2 ge $low) and (iend2 le $high)
-if cross2 > 0
-  let t_start2_us = (cross2 - 1000u) * 1e6
-  echo "t_start2_us = $&t_start2_us"
-end
-if ok2 = 0
-  let started = 0
-end
-
-* sequence 3 must lose its current during the pulse to test anything
-let ipulse3 = -1
-meas tran ipulse3 find i3 at=21u
-let cross3 = -1
-meas tran cross3 when i3=$low rise=1 from=21u
-let iend3 = -1
-meas tran iend3 find i3 at=71u
-let rdyv3 = -1
-meas tran rdyv3 find v(rdy3) at=71u
-if ipulse3 < -0.5
-  echo "ERROR: no current at the end of the pulse"
+* block current with EN low, start-up included
+let ipd = -1
+meas tran ipd avg i(vblk1) from=5u to=19u
+if ipd < -0.5
+  echo "ERROR: power-down current not measured"
   quit 1
 end
-if ipulse3 > 0.1 * op1.idesign
+let ipd_na = abs(ipd) * 1e9
+echo "ipd_na = $&ipd_na"
+
+* --------------------------------------------------------------------------
+* Sequence 3 before its trigger
+* --------------------------------------------------------------------------
+* The running point must be in the band before the pulse, and the pulse must
+* take the core down to a few percent, or the sequence tests nothing.
+let ibefore3 = -1
+meas tran ibefore3 find i3 at=19u
+if ibefore3 < -0.5
+  echo "ERROR: sequence 3 current before the pulse not measured"
+  quit 1
+end
+if (ibefore3 lt $low) or (ibefore3 gt $high)
+  echo "sequence 3 is not running before the pulse"
+  let started = 0
+end
+let ipulse3 = -1
+meas tran ipulse3 find i3 at=21u
+if ipulse3 < -0.5
+  echo "ERROR: sequence 3 current at the end of the pulse not measured"
+  quit 1
+end
+if ipulse3 > 0.05 * $ilaw
   echo "ERROR: the EN-low pulse did not stop the core"
   quit 1
 end
-let ok3 = (cross3 gt 0) and (cross3 le 71u) and (iend3 ge $low) and (iend3 le $high)
-if cross3 > 0
-  let t_start3_us = (cross3 - 21u) * 1e6
-  echo "t_start3_us = $&t_start3_us"
-end
-if ok3 = 0
-  let started = 0
-end
-if op1.running3 = 0
-  let started = 0
+
+* --------------------------------------------------------------------------
+* Band check of each sequence
+* --------------------------------------------------------------------------
+* A sequence passes if its current is inside +-10 % of the law from 50 us
+* after its trigger to the end of the run. t_startN_us is the time from the
+* trigger to the last entry into the band, negative for sequence 2 when the
+* core settles before the ramp ends. The last crossings of the band edges
+* are missed legitimately by a core that never reaches an edge, so only
+* they may fail.
+foreach seq 1 2 3
+  if $seq = 1
+    set trig = 20u
+    set wave = i1
+  end
+  if $seq = 2
+    set trig = 1000u
+    set wave = i2
+  end
+  if $seq = 3
+    set trig = 21u
+    set wave = i3
+  end
+  let tfrom = $trig + 50u
+
+  let imin$seq = -1
+  meas tran imin$seq min $wave from=$&tfrom to=1300u
+  let imax$seq = -1
+  meas tran imax$seq max $wave from=$&tfrom to=1300u
+  let iend$seq = -1
+  meas tran iend$seq find $wave at=1300u
+  if (imin$seq < -0.5) or (imax$seq < -0.5) or (iend$seq < -0.5)
+    echo "ERROR: band measures of sequence $seq failed"
+    quit 1
+  end
+  let inband = (imin$seq ge $low) and (imax$seq le $high)
+  if inband = 0
+    let started = 0
+  end
+  let imin_pct = 100 * imin$seq / $ilaw
+  let imax_pct = 100 * imax$seq / $ilaw
+  echo "imin{$seq}_pct = $&imin_pct"
+  echo "imax{$seq}_pct = $&imax_pct"
+
+  * last entry into the band, from the last crossing of either edge
+  let tlow$seq = -1
+  meas tran tlow$seq when $wave=$low cross=last
+  let thigh$seq = -1
+  meas tran thigh$seq when $wave=$high cross=last
+  let endin = (iend$seq ge $low) and (iend$seq le $high)
+  if endin
+    let tlast = tlow$seq
+    if thigh$seq > tlast
+      let tlast = thigh$seq
+    end
+    if tlast > 0
+      let t_start_us = (tlast - $trig) * 1e6
+      echo "t_start{$seq}_us = $&t_start_us"
+    end
+  end
 end
 
 * --------------------------------------------------------------------------
-* Ready flag at the end of each window
+* Ready flag at the end of the run
 * --------------------------------------------------------------------------
-if rdyv1 < -0.5
-  echo "ERROR: RDY of sequence 1 not measured"
-  quit 1
+foreach seq 1 2 3
+  let rdyv$seq = -1
+  meas tran rdyv$seq find v(rdy$seq) at=1300u
+  if rdyv$seq < -0.5
+    echo "ERROR: RDY of sequence $seq not measured"
+    quit 1
+  end
+  let rdy_end = rdyv$seq gt $half
+  echo "rdy_end{$seq} = $&rdy_end"
 end
-if rdyv2 < -0.5
-  echo "ERROR: RDY of sequence 2 not measured"
-  quit 1
-end
-if rdyv3 < -0.5
-  echo "ERROR: RDY of sequence 3 not measured"
-  quit 1
-end
-let rdy_end1 = rdyv1 gt $half
-let rdy_end2 = rdyv2 gt $half
-let rdy_end3 = rdyv3 gt $half
-echo "rdy_end1 = $&rdy_end1"
-echo "rdy_end2 = $&rdy_end2"
-echo "rdy_end3 = $&rdy_end3"
+
 echo "started = $&started"
 .endc
 .end

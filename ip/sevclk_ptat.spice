@@ -7,8 +7,8 @@
 * --------------------------------------------------------------------------
 * Enable
 * --------------------------------------------------------------------------
-xenp  ENAB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn  ENAB ENA VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xenp   ENAB     ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn   ENAB     ENA  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * power-down clamps
 xoffp  VBP      ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,15 +16,19 @@ xoffs  stage1   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=
 xoffm  mirror   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffr  VREF     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Empty the pair's tail well and both emitters as well. Charge left on them
-* after a short EN-low pulse reads as a large input error at restart and
-* drives the amplifier against the start-up.
+* Empty the pair's tail well, both emitters and the detector's mirror as
+* well. Charge left on them after a short EN-low pulse reads as a large
+* input error at restart and drives the amplifier against the start-up.
 xofft  tail     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffe1 emit1    ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffe2 rtop     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffd  rdyside  ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Presets notready high. Short and wide, so that its off leakage also
-* holds notready high when nothing else drives it (supply ramp, dead core).
+* The start current is cut by its own switch, but the switch leaks
+* nanoamps at 70 C and the pull device would copy that six times off VBP.
+xoffk  kick     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* notready preset
 xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
@@ -59,8 +63,8 @@ xr16 seg15 emit8 VSS sky130_fd_pr__res_high_po w=0.5 l=47.4
 * --------------------------------------------------------------------------
 * Amplifier
 * --------------------------------------------------------------------------
-* tail of 6 units, 27 nA
-xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail of 4 units, 18 nA
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C
 xin1 mirror emit1 tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,29 +90,59 @@ xlink drive VBP sky130_fd_pr__res_generic_po w=1 l=0.5
 * --------------------------------------------------------------------------
 * Ready detector
 * --------------------------------------------------------------------------
-* One unit against a third-scale copy of the mirror side of the pair. The
-* copy wins once that side carries a third of the tail, which happens only
-* when I*R is close to dVBE (core current above about half its design value).
-xrdyp notready VBP    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdyn notready mirror VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=8    ad=0.44 as=0.44 pd=3.58 ps=3.58
+* A small pair of its own compares the emitters. Its emit1 side, mirrored
+* three times, pulls notready against two units once that side carries a
+* third of the tail, which happens only when I*R is close to dVBE (core
+* current above about half its design value). The amplifier's own mirror
+* is not used, because the start-up drives stage1 and feeds that pair
+* backwards while the core is still dead.
+xrdyp  notready VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdt   rdytail  VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1   rdyside  emit1   rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2   VSS      rtop    rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdd   rdyside  rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdm   notready rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    mult=3 m=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* inverter with a low threshold, so RDY rises only after the clamp below has let go
-xinvp RDY      notready VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvn RDY      notready VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release, with a high threshold so that it comes first
+xstp   stop     notready VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstn   stop     notready VSS    VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgop   go       stop    VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgon   go       stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RDY, with a low threshold so that it rises last
+xinvp  RDY      notready VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvn  RDY      notready VSS    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Start-up
 * --------------------------------------------------------------------------
-* While RDY is low, a bounded current into a diode sets a clamp level, and
-* the pass device holds stage1 at it. The driver then sinks about 0.75 times
-* the start current, a few times the design value, so VBP slews down
-* without stage1 running away. The pass device opens as notready falls,
-* before RDY rises, so the release is regenerative.
-xkick2 kick1 RDY  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkick1 kicks RDY  kick1 VDDA sky130_fd_pr__pfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkicke kick  ENAB kicks VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsd    kick  kick VSS   VSS  sky130_fd_pr__nfet_01v8 w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass  kick  notready stage1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start current while RDY is low
+xkick2 kick1    RDY     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkick1 kicks    VSS     kick1   VDDA    sky130_fd_pr__pfet_01v8     w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkicke kick     ENAB    kicks   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd    kick     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* About 1/300 of the start current holds notready up while the core is
+* dead, where the detector carries only leakage.
+xkc    kickcopy kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkcd   kickcopy kickcopy VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkch   notready kickcopy VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Pull VBP with six times the start current, through the dead zone where
+* the core carries nothing and VBP holds about 10 pF of gates.
+xpull  pull     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    mult=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpsw   drive    go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptie  pull     stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The brake is a diode of about eight times the output diode on VBP. It
+* takes most of the pull once the core conducts, so VBP settles on its own
+* near the design current without overshoot, with no comparator in the way.
+xbrake brake    drive   VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=4    l=1    mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbsw   drive    stop    brake   VDDA    sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold stage1 at the clamp level, where the driver sinks half the start
+* current. Pull, brake and hold all let go together when stop rises.
+xpass  kick     go      stage1  VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * VREF
@@ -123,11 +157,15 @@ xvr0  vref1 VREF VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 p
 * --------------------------------------------------------------------------
 * Wire loads
 * --------------------------------------------------------------------------
-cw1 stage1 VSS 2f
-cw2 mirror VSS 2f
-cw3 tail   VSS 2f
-cw4 emit1  VSS 2f
-cw5 rtop   VSS 2f
-cw6 drive  VSS 2f
+cw1  stage1   VSS 2f
+cw2  mirror   VSS 2f
+cw3  tail     VSS 2f
+cw4  emit1    VSS 2f
+cw5  rtop     VSS 2f
+cw6  drive    VSS 5f
+cw7  notready VSS 2f
+cw8  rdyside  VSS 1f
+cw9  kick     VSS 2f
+cw10 stop     VSS 1f
 
 .ends sevclk_ptat
