@@ -123,6 +123,67 @@ fix. Entries are grouped by block.
    A stack of ``nfet_01v8 w=0.42 l=20`` devices gives a singular matrix at
    every ss corner. Long stacks use w=0.5.
 
+2.9 Dead core at the fast corner and low supply
+   At ff, 70 C and 1.62 V the core was still at 0.2 nA 50 us after EN.
+   The stage1 clamp moved the driver at only 1.3 times the design current,
+   which slewed VBP and its 10 pF of gates through the dead zone at 15 to
+   35 mV/us. Meanwhile the clamped stage1 sat above the unbiased pair tail
+   and fed the pair backwards, so the mirror side read ready 15 us after EN
+   and released the clamp with the core at 50 pA. The ready flag now comes
+   from a small pair of its own, and a separate pull of six times the start
+   current drives VBP through the dead zone.
+
+2.10 Overshoot and limit cycle after a strong pull
+   A pull of about 1 uA released by the ready flag took the core to seven
+   times its design current at tt. The amplifier then drove stage1 close
+   to VSS, the core fell to about 10 % and the start-up fired again. A
+   brake diode of about ten times the output diode is now switched onto
+   VBP with the pull, so VBP settles near the design current on its own,
+   and pull, brake and stage1 clamp let go together.
+
+2.11 Start current with a copy of the core subtracted
+   Subtracting a mirrored copy of the core current from the start current
+   was meant to fade the pull as the core came up. The copy's mirror, with
+   0.25 pF of gates, could not follow VBP, and the core overshot to 2.6
+   times design. The amplifier drove stage1 to VSS and the core decayed to
+   4 % with RDY still high, because the ratio of the old detector reads
+   close to a third at a few percent of design. The idea was abandoned.
+
+2.12 Source follower clamp on VBP
+   A pfet follower whose gate sat two VSG below VDDA was meant to stop the
+   pull at a fixed VBP. At ss, 0 C and 1.62 V the two VSG did not fit under
+   the supply and the pull stopped at 1.14 V, far above the running 0.66 V.
+   The idea was abandoned.
+
+2.13 Brake left on after the clamp let go
+   With the clamp and the pull released by notready and the brake by RDY,
+   the amplifier drove the tenfold diode for about 10 us and pushed the
+   driver to five times the design current, so the core overshot when the
+   brake opened. All three now follow one inverter with a high
+   threshold, ahead of RDY.
+
+2.14 Slow ready decision
+   With a long detector mirror (0.14 pF) charged by 1 to 2 nA, the decision
+   took 15 to 20 us at the slow corner. The detector mirror uses short
+   devices, and the pull-up and tail are two units each.
+
+2.15 Non-convergent and false operating points
+   With the start-up logic the DC solver often failed and returned states
+   with the core dead and notready half-way, or converged differently
+   after a small change. Both benches take the operating point from a
+   transient from rest (``optran``), and the loop bench checks with a
+   short transient that it has settled.
+
+2.16 Leakage of a minimum-length pfet
+   A ``pfet_01v8 w=1 l=0.15`` in the release inverter leaked 29 nA with
+   its gate at VDDA at ff and 70 C, which set the power-down current. The
+   inverter uses l=0.5 and leaks femtoamps.
+
+2.17 Phase margin at the fast corner
+   With the full VBP load the margin was 59.2 degrees at ff, against the
+   60 degrees aimed for. The tail was reduced from six to four units,
+   which gives 77 degrees at fast and 82 degrees at tt.
+
 3. Output stage
 ===============
 

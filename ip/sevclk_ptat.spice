@@ -24,10 +24,6 @@ xoffe1 emit1    ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=
 xoffe2 rtop     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffd  rdyside  ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The start current is cut by its own switch, but the switch leaks
-* nanoamps at 70 C and the pull device would copy that six times off VBP.
-xoffk  kick     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * notready preset
 xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -122,21 +118,16 @@ xkick1 kicks    VSS     kick1   VDDA    sky130_fd_pr__pfet_01v8     w=0.5  l=20 
 xkicke kick     ENAB    kicks   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsd    kick     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* About 1/300 of the start current holds notready up while the core is
-* dead, where the detector carries only leakage.
-xkc    kickcopy kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkcd   kickcopy kickcopy VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkch   notready kickcopy VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * Pull VBP with six times the start current, through the dead zone where
 * the core carries nothing and VBP holds about 10 pF of gates.
 xpull  pull     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    mult=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsw   drive    go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptie  pull     stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The brake is a diode of about eight times the output diode on VBP. It
+* The brake is a diode of about ten times the output diode on VBP. It
 * takes most of the pull once the core conducts, so VBP settles on its own
-* near the design current without overshoot, with no comparator in the way.
+* within a factor of two of the design current, with no comparator in the
+* way.
 xbrake brake    drive   VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=4    l=1    mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbsw   drive    stop    brake   VDDA    sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
