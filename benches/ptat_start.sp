@@ -5,18 +5,10 @@ ptat_start: PTAT core start-up from the zero-current state
 .option num_threads=1
 .option method=gear
 
-* Three copies of the block run side by side, one sequence each. Each is
-* judged from 50 us after its trigger to the end of the run, at least 300 us
-* later, against the corner's own law (kT/q)*ln(8)/R.
-*
-*   sequence  start                       trigger
-*   1         EN-low operating point      EN rises at 20 us
-*   2         supply at 0 V, EN high      ramp ends at 1000 us
-*   3         running operating point     EN rises again at 21 us, after 1 us low
-
 * --------------------------------------------------------------------------
 * Sequence 1
 * --------------------------------------------------------------------------
+* EN rises at 20 us from the EN-low operating point
 vsup1 vdd1 0 {vdd}
 ven1  en1  0 pwl(0 0 20u 0 20.01u {vdd})
 ren1  en1  ena1 1k
@@ -31,6 +23,7 @@ crdy1  rdy1  0 5f
 * --------------------------------------------------------------------------
 * Sequence 2
 * --------------------------------------------------------------------------
+* supply ramp with EN high, trigger at the end of the ramp
 vsup2 vdd2 0 pwl(0 0 1m {vdd})
 ven2  en2  0 pwl(0 0 1m {vdd})
 ren2  en2  ena2 1k
@@ -44,6 +37,7 @@ crdy2  rdy2  0 5f
 * --------------------------------------------------------------------------
 * Sequence 3
 * --------------------------------------------------------------------------
+* EN low for 1 us from the running point, trigger as EN rises again
 vsup3 vdd3 0 {vdd}
 ven3  en3  0 pwl(0 {vdd} 20u {vdd} 20.01u 0 21u 0 21.01u {vdd})
 ren3  en3  ena3 1k
