@@ -24,7 +24,8 @@ xoffe1 emit1    ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=
 xoffe2 rtop     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffd  rdyside  ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* notready preset
+* Presets notready high. Short and wide, so that its off leakage also
+* holds notready high when nothing else drives it (supply ramp, dead core).
 xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
