@@ -138,8 +138,8 @@ fix. Entries are grouped by block.
    times its design current at tt. The amplifier then drove stage1 close
    to VSS, the core fell to about 10 % and the start-up fired again. A
    brake diode of about ten times the output diode is now switched onto
-   VBP with the pull, so VBP settles near the design current on its own,
-   and pull, brake and stage1 clamp let go together.
+   VBP with the pull, so VBP settles within a factor of two of the design
+   current on its own, and pull, brake and stage1 clamp let go together.
 
 2.11 Start current with a copy of the core subtracted
    Subtracting a mirrored copy of the core current from the start current
