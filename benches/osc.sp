@@ -85,6 +85,10 @@ xrmin  rtail rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad
 xrmout rpair rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* A mismatch sample's fixture core draws its own mismatch, so its window is
+* not the DUT's. Such a run takes the DUT's own figures only.
+.csparam mc_sample = {MC_MM_SWITCH}
+
 .option method=gear
 
 .control
@@ -97,51 +101,57 @@ let vh_start = 0.5*@vdda[dc]
 * ----------------------------------------------------------------------
 * DUT alone until its fifth CLK rising edge after 80 us, then the fixture
 * ----------------------------------------------------------------------
-stop when time > 80u
-tran 20n 400u
-delete all
-let edges = 0
-while edges < 5
+let sampled = mc_sample
+if sampled = 0
+  stop when time > 80u
+  tran 20n 400u
+  delete all
+  let edges = 0
+  while edges < 5
+    stop when v(clk) < $&vh_start
+    resume
+    delete all
+    stop when v(clk) > $&vh_start
+    resume
+    delete all
+    let edges = edges + 1
+  end
   stop when v(clk) < $&vh_start
   resume
   delete all
-  stop when v(clk) > $&vh_start
+  let t_on = time[length(time) - 1]
+  let v_on = 2*vh_start
+  alter vfon  dc = $&v_on
+  alter vfoff dc = 0
+
+  * fixture: an upper trip, then a lower trip and its turnaround
+  stop when v(fix_vo) < $&vh_start
   resume
   delete all
-  let edges = edges + 1
-end
-stop when v(clk) < $&vh_start
-resume
-delete all
-let t_on = time[length(time) - 1]
-let v_on = 2*vh_start
-alter vfon  dc = $&v_on
-alter vfoff dc = 0
-
-* fixture: an upper trip, then a lower trip and its turnaround
-stop when v(fix_vo) < $&vh_start
-resume
-delete all
-stop when v(fix_vo) > $&vh_start
-resume
-delete all
-stop when v(fix_vo) < $&vh_start
-resume
-delete all
-let t_end = time[length(time) - 1] + 5u
-stop when time > $&t_end
-resume
-delete all
-if time[length(time) - 1] > 399u
-  echo "ERROR: the fixture did not trip both ways"
-  quit 1
+  stop when v(fix_vo) > $&vh_start
+  resume
+  delete all
+  stop when v(fix_vo) < $&vh_start
+  resume
+  delete all
+  let t_end = time[length(time) - 1] + 5u
+  stop when time > $&t_end
+  resume
+  delete all
+  if time[length(time) - 1] > 399u
+    echo "ERROR: the fixture did not trip both ways"
+    quit 1
+  end
+else
+  tran 20n 150u
 end
 
 * measured values, each cleared first because a failed meas keeps its old one
-set measured = ( tc1 tc2 ia id ct_max ct_min vref_mean fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 r10 r90 f90 f10 )
+set measured = ( tc1 tc2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
+set fixture = ( fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 )
 set tracked = ( t_cross_hi vo_up t_cross_lo vo_down vo_next d1_hi d2_hi tail_hi d1_lo d2_lo tail_lo )
 set replicas = ( vdsat_pair vdsat_tail )
-foreach name $measured $tracked $replicas
+foreach name $measured $fixture $tracked $replicas
   let $name = 1e30
 end
 let vh = 0.5*@vdda[dc]
@@ -167,87 +177,104 @@ meas tran r90 when v(xdut.clkr)=v90 rise=1 from=t_edge
 meas tran f90 when v(xdut.clkr)=v90 fall=1 from=t_edge
 meas tran f10 when v(xdut.clkr)=v10 fall=1 from=t_edge
 
-* ----------------------------------------------------------------------
-* Fixture: thresholds as ct less VREF at its own output edges
-* ----------------------------------------------------------------------
-meas tran fix_up    when v(fix_vo)=vh rise=1 from=t_on
-meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
-meas tran u_hi_trip find u_fix at=fix_up
-meas tran u_lo_trip find u_fix at=fix_down
-let half = fix_down - fix_up
-let t_rise1 = fix_up - 0.4*half
-let t_rise2 = fix_up - 0.1*half
-let t_fall1 = fix_up + 0.2*half
-let t_fall2 = fix_up + 0.8*half
-meas tran u_rise1 find u_fix at=t_rise1
-meas tran u_rise2 find u_fix at=t_rise2
-meas tran u_fall1 find u_fix at=t_fall1
-meas tran u_fall2 find u_fix at=t_fall2
-let slope_up = (u_rise2 - u_rise1)/(t_rise2 - t_rise1)
-let slope_down = (u_fall2 - u_fall1)/(t_fall2 - t_fall1)
+if sampled = 0
 
-* ----------------------------------------------------------------------
-* Delay: DUT output edge less its crossing of the static threshold
-* ----------------------------------------------------------------------
-* The fixture's edges come late by its own slope times its delay, which is
-* taken equal to the DUT's. Three passes converge, because the fixture's
-* slope is a small share of the DUT's.
-let td = 0
-repeat 3
-  foreach name $tracked
-    let $name = 1e30
+  * ----------------------------------------------------------------------
+  * Fixture: thresholds as ct less VREF at its own output edges
+  * ----------------------------------------------------------------------
+  meas tran fix_up    when v(fix_vo)=vh rise=1 from=t_on
+  meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
+  meas tran u_hi_trip find u_fix at=fix_up
+  meas tran u_lo_trip find u_fix at=fix_down
+  let half = fix_down - fix_up
+  let t_rise1 = fix_up - 0.4*half
+  let t_rise2 = fix_up - 0.1*half
+  let t_fall1 = fix_up + 0.2*half
+  let t_fall2 = fix_up + 0.8*half
+  meas tran u_rise1 find u_fix at=t_rise1
+  meas tran u_rise2 find u_fix at=t_rise2
+  meas tran u_fall1 find u_fix at=t_fall1
+  meas tran u_fall2 find u_fix at=t_fall2
+  let slope_up = (u_rise2 - u_rise1)/(t_rise2 - t_rise1)
+  let slope_down = (u_fall2 - u_fall1)/(t_fall2 - t_fall1)
+
+  * ----------------------------------------------------------------------
+  * Delay: DUT output edge less its crossing of the static threshold
+  * ----------------------------------------------------------------------
+  * The fixture's edges come late by its own slope times its delay, which is
+  * taken equal to the DUT's. Three passes converge, because the fixture's
+  * slope is a small share of the DUT's.
+  let td = 0
+  repeat 3
+    foreach name $tracked
+      let $name = 1e30
+    end
+    let u_hi = u_hi_trip - slope_up*td
+    let u_lo = u_lo_trip - slope_down*td
+    meas tran t_cross_hi when u_dut=u_hi rise=1 from=tc1
+    meas tran vo_up      when v(xdut.vo)=vh rise=1 from=t_cross_hi
+    meas tran t_cross_lo when u_dut=u_lo fall=1 from=vo_up
+    meas tran vo_down    when v(xdut.vo)=vh fall=1 from=t_cross_lo
+    meas tran vo_next    when v(xdut.vo)=vh rise=1 from=vo_down
+    let td = 0.5*(vo_up - t_cross_hi + vo_down - t_cross_lo)
   end
-  let u_hi = u_hi_trip - slope_up*td
-  let u_lo = u_lo_trip - slope_down*td
-  meas tran t_cross_hi when u_dut=u_hi rise=1 from=tc1
-  meas tran vo_up      when v(xdut.vo)=vh rise=1 from=t_cross_hi
-  meas tran t_cross_lo when u_dut=u_lo fall=1 from=vo_up
-  meas tran vo_down    when v(xdut.vo)=vh fall=1 from=t_cross_lo
-  meas tran vo_next    when v(xdut.vo)=vh rise=1 from=vo_down
-  let td = 0.5*(vo_up - t_cross_hi + vo_down - t_cross_lo)
+
+  * pair drains and tail at the trip points
+  meas tran d1_hi   find v(xdut.xcore.d1)   at=t_cross_hi
+  meas tran d2_hi   find v(xdut.xcore.d2)   at=t_cross_hi
+  meas tran tail_hi find v(xdut.xcore.tail) at=t_cross_hi
+  meas tran d1_lo   find v(xdut.xcore.d1)   at=t_cross_lo
+  meas tran d2_lo   find v(xdut.xcore.d2)   at=t_cross_lo
+  meas tran tail_lo find v(xdut.xcore.tail) at=t_cross_lo
+
+  * vdsat is estimated on the replicas: both pair devices get the larger
+  * share's vdsat, and the replicas' sources sit on VSS, so the body effect
+  * of the pair is left out.
+  let vdsat_pair = @m.xrpair.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vdsat_tail = @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+
 end
-
-* pair drains and tail at the trip points
-meas tran d1_hi   find v(xdut.xcore.d1)   at=t_cross_hi
-meas tran d2_hi   find v(xdut.xcore.d2)   at=t_cross_hi
-meas tran tail_hi find v(xdut.xcore.tail) at=t_cross_hi
-meas tran d1_lo   find v(xdut.xcore.d1)   at=t_cross_lo
-meas tran d2_lo   find v(xdut.xcore.d2)   at=t_cross_lo
-meas tran tail_lo find v(xdut.xcore.tail) at=t_cross_lo
-
-* vdsat is estimated on the replicas: both pair devices get the larger
-* share's vdsat, and the replicas' sources sit on VSS, so the body effect
-* of the pair is left out.
-let vdsat_pair = @m.xrpair.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_tail = @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 
 * ----------------------------------------------------------------------
 * Checks
 * ----------------------------------------------------------------------
-foreach name $measured $tracked $replicas
+foreach name $measured
   let value = $name
   if value >= 1e30
     echo "ERROR: measurement $name failed"
     quit 1
   end
 end
-if slope_up <= 0 or slope_down >= 0
-  echo "ERROR: the fixture does not ramp both ways"
-  quit 1
+if sampled = 0
+    foreach name $fixture $tracked $replicas
+      let value = $name
+      if value >= 1e30
+        echo "ERROR: measurement $name failed"
+        quit 1
+      end
+    end
+    if slope_up <= 0 or slope_down >= 0
+      echo "ERROR: the fixture does not ramp both ways"
+      quit 1
+    end
 end
 
-* ----------------------------------------------------------------------
-* Headroom
-* ----------------------------------------------------------------------
-let pair_vds = d1_hi - tail_hi
-foreach vds d2_hi-tail_hi d1_lo-tail_lo d2_lo-tail_lo
-  if $vds < pair_vds
-    let pair_vds = $vds
+if sampled = 0
+
+  * ----------------------------------------------------------------------
+  * Headroom
+  * ----------------------------------------------------------------------
+  let pair_vds = d1_hi - tail_hi
+  foreach vds d2_hi-tail_hi d1_lo-tail_lo d2_lo-tail_lo
+    if $vds < pair_vds
+      let pair_vds = $vds
+    end
   end
-end
-let tail_vds = tail_hi
-if tail_lo < tail_vds
-  let tail_vds = tail_lo
+  let tail_vds = tail_hi
+  if tail_lo < tail_vds
+    let tail_vds = tail_lo
+  end
+
 end
 
 * ----------------------------------------------------------------------
@@ -257,31 +284,33 @@ let f_khz = 4/(tc2 - tc1)/1e3
 let idda_ua = -ia*1e6
 let iddd_ua = -id*1e6
 let idd_ua = idda_ua + iddd_ua
-let td_ns = td*1e9
-let td_share_pct = 400*td*f_khz*1e3
-let window_mv = (u_hi - u_lo)*1e3
 let ramp_mv = (ct_max - ct_min)*1e3
-let t_dis = vo_down - vo_up
-let t_chg = vo_next - vo_down
-let duty_pct = 100*t_dis/(t_dis + t_chg)
-let pair_headroom_mv = (pair_vds - vdsat_pair)*1e3
-let tail_headroom_mv = (tail_vds - vdsat_tail)*1e3
 let clkr_rise_ns = (r90 - r10)*1e9
 let clkr_fall_ns = (f10 - f90)*1e9
-
 echo "f_khz = $&f_khz"
 echo "idd_ua = $&idd_ua"
 echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
-echo "td_ns = $&td_ns"
-echo "td_share_pct = $&td_share_pct"
-echo "window_mv = $&window_mv"
 echo "ramp_mv = $&ramp_mv"
 echo "vref_v = $&vref_mean"
-echo "duty_pct = $&duty_pct"
-echo "pair_headroom_mv = $&pair_headroom_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "clkr_rise_ns = $&clkr_rise_ns"
 echo "clkr_fall_ns = $&clkr_fall_ns"
+
+if sampled = 0
+    let td_ns = td*1e9
+    let td_share_pct = 400*td*f_khz*1e3
+    let window_mv = (u_hi - u_lo)*1e3
+    let t_dis = vo_down - vo_up
+    let t_chg = vo_next - vo_down
+    let duty_pct = 100*t_dis/(t_dis + t_chg)
+    let pair_headroom_mv = (pair_vds - vdsat_pair)*1e3
+    let tail_headroom_mv = (tail_vds - vdsat_tail)*1e3
+    echo "td_ns = $&td_ns"
+    echo "td_share_pct = $&td_share_pct"
+    echo "window_mv = $&window_mv"
+    echo "duty_pct = $&duty_pct"
+    echo "pair_headroom_mv = $&pair_headroom_mv"
+    echo "tail_headroom_mv = $&tail_headroom_mv"
+end
 .endc
 .end

@@ -260,6 +260,21 @@ fix. Entries are grouped by block.
    60 degrees aimed for. The tail was reduced from six to four units,
    which gives 77 degrees at fast and 82 degrees at tt.
 
+2.18 Ready detector lost under mismatch
+   In one of four mismatch samples at typical RDY rose at 12 us and fell
+   again while the core ran, so the wake gate stayed closed and CLK never
+   toggled. The detector's own pair (w=2 l=4 low-VT) and its mirror
+   (w=0.42 l=1) sit at a 1.5 to 1 current margin, which a few millivolts of
+   their mismatch used up. The pair is now w=4 l=8 and the mirror w=1 l=4,
+   and 30 samples all run.
+
+2.19 Amplifier offset in the frequency spread
+   The amplifier's input pair (32 um2 a side, low-VT) had about 2.7 mV of
+   offset against the 54 mV dVBE, the largest share of the frequency
+   spread (design failure notes, 1.11). The pair is now w=8 l=8, two a
+   side. Four a side would have halved the offset again, but the larger
+   input capacitance then held the start at slow past 50 us.
+
 3. Output stage
 ===============
 

@@ -64,8 +64,8 @@ xr16 seg15 emit8 VSS sky130_fd_pr__res_high_po w=0.5 l=47.4
 xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C
-xin1 mirror emit1 tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin1 mirror emit1 tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * long mirror load for low offset
 xld1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,10 +95,10 @@ xlink drive VBP sky130_fd_pr__res_generic_po w=1 l=0.5
 * backwards while the core is still dead.
 xrdyp  notready VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdt   rdytail  VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrd1   rdyside  emit1   rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd2   VSS      rtop    rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdd   rdyside  rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrdm   notready rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    mult=3 m=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd1   rdyside  emit1   rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd2   VSS      rtop    rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdd   rdyside  rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdm   notready rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=1    l=4    mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release, with a high threshold so that it comes first
 xstp   stop     notready VDDA   VDDA    sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
