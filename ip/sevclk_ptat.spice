@@ -63,7 +63,8 @@ xr16 seg15 emit8 VSS sky130_fd_pr__res_high_po w=0.5 l=47.4
 * tail of 4 units, 18 nA
 xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C
+* Low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C.
+* 128 um2 a side holds the offset near 1.4 mV against the 54 mV dVBE.
 xin1 mirror emit1 tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
