@@ -13,7 +13,7 @@ TCL_TESTS   := $(wildcard tests/test_*.tcl)
 # --------------------------------------------------------------------------
 # Build
 # --------------------------------------------------------------------------
-all: build/sevclk_wake.spice
+all: build/sevclk_wake.spice build/gds/sevclk_core.gds
 
 build/sevclk_wake.v: rtl/sevclk_wake.sv rtl/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -22,6 +22,26 @@ build/sevclk_wake.v: rtl/sevclk_wake.sv rtl/synth.tcl
 
 build/sevclk_wake.spice: build/sevclk_wake.v scripts/spice_by_pin.tcl
 	tclsh scripts/spice_by_pin.tcl -ports "EN RDY CLKR CLK ENA" build/sevclk_wake.v $(KIT_CELLS) $@
+
+# --------------------------------------------------------------------------
+# Drawn core
+# --------------------------------------------------------------------------
+MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/gds/sevclk_core.gds: layout/sevclk_core.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/gds
+	$(MAGIC) layout/sevclk_core.tcl < /dev/null > build/gds/sevclk_core.log 2>&1 \
+	    || { tail -n 20 build/gds/sevclk_core.log; exit 1; }
+	@grep -q '^sevclk_core: .* wrote $@' build/gds/sevclk_core.log \
+	    || { tail -n 20 build/gds/sevclk_core.log; exit 1; }
+
+# picture of the drawn core for the documents, not part of all
+.PHONY: plot
+plot: doc/sevclk_core_layout.png
+
+doc/sevclk_core_layout.png: build/gds/sevclk_core.gds layout/plot_core.py
+	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
 
 # --------------------------------------------------------------------------
 # Main job: the whole circuit at typical

@@ -91,11 +91,4 @@ xn2p n2x VO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xn2q START done n2x VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2a START VO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2b START done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* --------------------------------------------------------------------------
-* Wire loads
-* --------------------------------------------------------------------------
-cwct  ct   VSS 10f
-cwd1  d1   VSS 2f
-cwd2  d2   VSS 2f
 .ends sevclk_core

@@ -1,0 +1,102 @@
+sevclk trim search: frequency at the code nearest 100 kHz from code 8
+* ==========================================================================
+* trim_search.sp           trim search on the whole IP, from code 8
+* ==========================================================================
+.include $ROOT/ip/sevclk.spice
+.include $ROOT/ip/sevclk_ptat.spice
+.include $ROOT/ip/sevclk_trim.spice
+.include $ROOT/ip/sevclk_out.spice
+.include $ROOT/build/sevclk_wake.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* --------------------------------------------------------------------------
+* Supplies and pins
+* --------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
+ren  en_drive en 1k
+cen  en 0 200f
+
+* the code is set by the control block below
+vt3  t3_drive 0 0
+vt2  t2_drive 0 0
+vt1  t1_drive 0 0
+vt0  t0_drive 0 0
+rt3  t3_drive t3 1k
+rt2  t2_drive t2 1k
+rt1  t1_drive t1 1k
+rt0  t0_drive t0 1k
+ct3  t3 0 200f
+ct2  t2 0 200f
+ct1  t1 0 200f
+ct0  t0 0 200f
+
+xdut vdda vddd 0 en t3 t2 t1 t0 clk sevclk
+xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
+xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
+cload  clk 0 10f
+
+.option method=gear
+
+.control
+set num_threads=1
+save v(xdut.clkr)
+let vhigh = @vdda[dc]
+let vh = 0.5*vhigh
+
+* ----------------------------------------------------------------------
+* Up to three runs. Each starts from EN low and measures three CLKR
+* periods from 100 us; the next code assumes f in proportion to 26 + code.
+* ----------------------------------------------------------------------
+let code = 8
+let best_code = -1
+let best_f = 0
+let run = 0
+while run < 3
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alter vt3 dc = vhigh*bit3
+  alter vt2 dc = vhigh*bit2
+  alter vt1 dc = vhigh*bit1
+  alter vt0 dc = vhigh*bit0
+  tran 20n 150u
+
+  * a failed meas keeps its old value, so clear both first and check
+  let tk1 = -1
+  let tk4 = -1
+  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=100u
+  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=100u
+  if tk1 < 0 or tk4 < 0
+    echo "ERROR: code $&code has fewer than four CLKR edges after 100 us"
+    quit 1
+  end
+  let f = 3/(tk4 - tk1)/1e3
+  echo "f_run_$&run = $&f"
+  echo "code_run_$&run = $&code"
+  if best_code < 0 or abs(f - 100) < abs(best_f - 100)
+    let best_code = code
+    let best_f = f
+  end
+
+  let next = floor((26 + code)*100/f - 26 + 0.5)
+  if next < 0
+    let next = 0
+  end
+  if next > 15
+    let next = 15
+  end
+  if next = code
+    break
+  end
+  let code = next
+  let run = run + 1
+end
+
+echo "trim_code = $&best_code"
+echo "f_trim_khz = $&best_f"
+.endc
+.end
