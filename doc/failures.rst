@@ -180,3 +180,55 @@ fix. Entries are grouped by block.
    The third disable of the wake bench was to fall as CLKR rises, but its
    first stop condition was already true in the high phase. The bench now
    waits for CLKR low before it waits for the rising edge.
+
+6. Layout
+=========
+
+6.1 Magic ends a failed script with status 0
+   In batch mode Magic reports a Tcl error in the layout script and still
+   exits with status 0, so make took a missing or half-drawn GDS as built.
+   The script prints one line after the GDS is written, and the make rule
+   fails without it.
+
+6.2 Timing capacitor placed among the channel tracks
+   The stub loop reused the variable that held the top of the last row, so
+   the MIM array and its top-plate bar were placed over the last channel.
+   DRC reported third-metal spacing and capm.2b_a errors. The top of the
+   rows is now kept in its own variable.
+
+6.3 Guard ring vias at the corners
+   With local-interconnect-to-metal vias on all four sides of the kit's
+   guard ring, the via strips met at the corners and broke the contact
+   spacing and first-metal width rules. The rings take vias on their top
+   and bottom sides only.
+
+6.4 Gate pads below the minimum metal area
+   A gate of 0.3 um or less gets a first-metal pad of 0.29 by 0.23 um
+   (0.067 um2, rule 0.083 um2). The pad that carries no via is covered by
+   a 0.36 by 0.26 um patch. Drawing only one gate pad instead (``topc 0``)
+   was not kept, because the generator then centres the asymmetric device
+   in its cell, and the terminals were no longer where the script expects
+   them.
+
+6.5 Comparator nodes loaded by channel tracks
+   In the first placement every net ran on a full-length track in the
+   channels of four rows, and the cell nodes d1 and d2 carried about 70 fF
+   of wiring each, with 20 fF between them. The extracted core ran at
+   77.4 kHz at code 8 (99.8 kHz on the schematic) and the trim search ended
+   at code 15 and 92.9 kHz. Long-gate rows now take their gates up into
+   the drain and source channel, so the cell uses one channel, the input
+   pair sits directly below the cell, and d1 and d2 take the tracks next to
+   the row with a free track beside each. The wiring on d1 and d2 fell to
+   41 and 44 fF, and the search ends at code 15 and 98.97 kHz. Of the
+   259 fF of wiring on ct, 248 fF is the plate-to-plate fringe that the
+   kit's extraction adds to each MIM unit (53.6 fF for a 24.6 um unit).
+
+6.6 Trim search window too short
+   At 77 kHz the fourth CLKR edge after 100 us fell beyond the 136 us run,
+   and the search stopped with an error. Each run now lasts 150 us.
+
+6.7 Layout picture from Magic in batch
+   ``plot pnm`` in Magic without a display draws only the contact layers,
+   because the display styles that it takes colours from are not loaded.
+   The picture is drawn by KLayout in batch mode with the kit's layer
+   properties.

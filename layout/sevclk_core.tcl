@@ -118,7 +118,7 @@ proc via1_vertical {x y} {
 
 # A gate via sits 0.1 um outside its pad, with its first metal stretched
 # sideways, to keep both metals clear of the drain and source pads. The
-# unused top pad of a short gate gets the same metal for its minimum area.
+# unused pad of a short gate gets the same metal for its minimum area.
 proc via1_gate {x y} {
     centred $x $y 0.13 0.13
     sky130::via1_draw
@@ -278,7 +278,7 @@ proc guard_ring {type x1 y1 x2 y2} {
 # the channel next to its row; tracks of one net meet on a vertical spine at
 # the left. Nothing is routed across a row.
 proc stub {net x y channel} {
-    global stubs stub_width
+    global stubs
     lappend stubs [list $net $x $y $channel]
 }
 
@@ -395,7 +395,6 @@ load sevclk_core -silent
 set stubs {}
 set track_y {}
 set y 0.0
-set right $row_left
 set index 0
 foreach {type gates segments} $rows units $row_units {
     set rail [dict get $rails $type]
@@ -452,7 +451,6 @@ foreach {type gates segments} $rows units $row_units {
         set x [expr {$x + $half_width + $gap}]
     }
     set ring_right [expr {$x - $gap + $ring_space}]
-    set right [expr {max($right, $ring_right)}]
 
     # guard ring, tied to the rail from its top side
     guard_ring $type [expr {$row_left + 0.5}] $ring_bottom $ring_right $ring_top
