@@ -204,11 +204,13 @@ fix. Entries are grouped by block.
 
 6.4 Gate pads below the minimum metal area
    A gate of 0.3 um or less gets a first-metal pad of 0.29 by 0.23 um
-   (0.067 um2, rule 0.083 um2). The pad that carries no via is covered by
-   a 0.36 by 0.26 um patch. Drawing only one gate pad instead (``topc 0``)
-   was not kept, because the generator then centres the asymmetric device
-   in its cell, and the terminals were no longer where the script expects
-   them.
+   (0.067 um2, rule 0.083 um2), and the generator draws pads on both sides
+   of the gate. The pad that carried no via failed the area rule, and each
+   unused pad of a long cell device added about 1.7 fF to its gate over the
+   well. Every unit now has one pad, on the side its gate is routed to.
+   The generator then centres the lopsided device in its cell (0.18 um off
+   for a pfet), so the script reads the diffusion's position back from the
+   drawn cell instead of assuming it at the origin.
 
 6.5 Comparator nodes loaded by channel tracks
    In the first placement every net ran on a full-length track in the
@@ -218,8 +220,9 @@ fix. Entries are grouped by block.
    at code 15 and 92.9 kHz. Long-gate rows now take their gates up into
    the drain and source channel, so the cell uses one channel, the input
    pair sits directly below the cell, and d1 and d2 take the tracks next to
-   the row with a free track beside each. The wiring on d1 and d2 fell to
-   41 and 44 fF, and the search ends at code 15 and 98.97 kHz. Of the
+   the row with a free track beside each. With one gate pad per unit
+   (6.4) the wiring on d1 and d2 fell to 36 and 39 fF, the core runs at
+   84.2 kHz at code 8, and the search ends at code 15 and 101.0 kHz. Of the
    259 fF of wiring on ct, 248 fF is the plate-to-plate fringe that the
    kit's extraction adds to each MIM unit (53.6 fF for a 24.6 um unit).
 

@@ -64,7 +64,7 @@ set capacitor {
 set rows {
     n down {{fingers xclamp xsd xsdd xdpp xvbn xboff xo3 xo4 xpd3 xn1a xn1b xn2a xn2b}}
     n up   {{pair xin1 xin2} {mirror xbd xbt}}
-    p up   {{ratio xl1 xl4 xx2 xx3} {pair xo1 xo2} {fingers xpd1 xpd2}}
+    p up   {{fingers xpd1 xpd2} {pair xo1 xo2} {ratio xl1 xl4 xx2 xx3}}
     p down {{fingers xsc xscd xdpn xvbp xn1p xn1q xn2p xn2q}}
 }
 
@@ -117,8 +117,7 @@ proc via1_vertical {x y} {
 }
 
 # A gate via sits 0.1 um outside its pad, with its first metal stretched
-# sideways, to keep both metals clear of the drain and source pads. The
-# unused pad of a short gate gets the same metal for its minimum area.
+# sideways, to keep both metals clear of the drain and source pads.
 proc via1_gate {x y} {
     centred $x $y 0.13 0.13
     sky130::via1_draw
@@ -141,21 +140,38 @@ proc gate_offset {type} {
     return [expr {$type eq "n" ? 0.275 : 0.32}]
 }
 
-proc unit_cell {type w l fingers} {
-    set name [string map {. p} "sevclk_core_${type}fet_w${w}_l${l}_f${fingers}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
+# Each unit has one gate pad, on the side its gate is routed to. The
+# generator then centres the lopsided device in its cell, so the offset of
+# the diffusion is read back from the drawn cell.
+proc unit_cell {type w l fingers side} {
+    global unit_offset
+    set name [string map {. p} "sevclk_core_${type}fet_w${w}_l${l}_f${fingers}_$side"]
+    if {[dict exists $unit_offset $name]} {
         return $name
+    }
+    if {$fingers > 1 && $l < 0.26} {
+        error "$name: the generator alternates gate pads on short fingers"
     }
     load $name -silent
     set generator [expr {$type eq "n" ? "nfet_01v8" : "pfet_01v8"}]
     set parameters [dict merge [sky130::sky130_fd_pr__${generator}_defaults] \
-        [dict create w $w l $l nf $fingers m 1 guard 0]]
+        [dict create w $w l $l nf $fingers m 1 guard 0 \
+            topc [expr {$side eq "up"}] botc [expr {$side eq "down"}]]]
     sky130::sky130_fd_pr__${generator}_draw $parameters
+    box values -1000000 -1000000 1000000 1000000
+    select area ${type}diff
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    select top cell
+    lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
+    dict set unit_offset $name [dict create \
+        x [expr {($x1 + $x2) / 400.0}] y [expr {($y1 + $y2) / 400.0}] \
+        bottom [expr {$cell_y1 / 200.0}] top [expr {$cell_y2 / 200.0}]]
     return $name
 }
 
-# Drain and source strips alternate from the left, drain first; gate pads
-# sit above and below each finger.
+# Drain and source strips alternate from the left, drain first, about the
+# centre of the diffusion.
 proc unit_geometry {type w l fingers} {
     set pitch [expr {$l + 0.29}]
     set left [expr {-$fingers * $pitch / 2.0}]
@@ -169,8 +185,7 @@ proc unit_geometry {type w l fingers} {
     }
     return [dict create strips $strips gates $gates \
         gate_y [expr {$w / 2.0 + [gate_offset $type]}] \
-        half_width [expr {$fingers * $pitch / 2.0 + 0.145}] \
-        half_height [expr {$w / 2.0 + [gate_offset $type] + 0.165}]]
+        half_width [expr {$fingers * $pitch / 2.0 + 0.145}]]
 }
 
 # ==========================================================================
@@ -373,9 +388,10 @@ foreach net $spines {
 set row_left [expr {$x + 2.0}]
 
 # unit cells, drawn before the top cell is opened
-foreach units $row_units {
+set unit_offset {}
+foreach {type gates segments} $rows units $row_units {
     foreach entry $units {
-        unit_cell {*}[size $entry]
+        unit_cell {*}[size $entry] [gate_side $gates $entry]
     }
 }
 load sevclk_core_mim_unit -silent
@@ -412,41 +428,44 @@ foreach {type gates segments} $rows units $row_units {
     }
     set y [expr {$y + 0.5 + $k * $track_pitch + 0.5}]
 
-    set half_height 0
+    set below 0
+    set above 0
     foreach entry $units {
-        set geometry [unit_geometry {*}[size $entry]]
-        set half_height [expr {max($half_height, [dict get $geometry half_height])}]
+        set offset [dict get $unit_offset [unit_cell {*}[size $entry] [gate_side $gates $entry]]]
+        set below [expr {max($below, -[dict get $offset bottom])}]
+        set above [expr {max($above, [dict get $offset top])}]
     }
     set ring_bottom [expr {$y + 0.5}]
-    set centre [expr {$ring_bottom + $ring_space + $half_height}]
-    set ring_top [expr {$centre + $half_height + $ring_space}]
+    set centre [expr {$ring_bottom + $ring_space + $below}]
+    set ring_top [expr {$centre + $above + $ring_space}]
 
     # units and their stubs
     set x [expr {$row_left + $ring_space + 0.5}]
     foreach entry $units {
-        set cell [unit_cell {*}[size $entry]]
+        set side [gate_side $gates $entry]
+        set cell [unit_cell {*}[size $entry] $side]
         set geometry [unit_geometry {*}[size $entry]]
         set half_width [dict get $geometry half_width]
         set x [expr {$x + $half_width}]
         box values [u $x] [u $centre] [u $x] [u $centre]
         getcell $cell child 0 0
+        set device_x [expr {$x + [dict get $unit_offset $cell x]}]
+        set device_y [expr {$centre + [dict get $unit_offset $cell y]}]
         foreach {offset terminal} [dict get $geometry strips] {
             set net [dict get $entry $terminal]
-            via1_vertical [expr {$x + $offset}] $centre
-            stub $net [expr {$x + $offset}] $centre $drain_channel
+            via1_vertical [expr {$device_x + $offset}] $device_y
+            stub $net [expr {$device_x + $offset}] $device_y $drain_channel
         }
-        set below [expr {$centre - [dict get $geometry gate_y] - 0.1}]
-        set above [expr {$centre + [dict get $geometry gate_y] + 0.1}]
-        if {[gate_side $gates $entry] eq "up"} {
-            lassign [list $above $below $drain_channel] via_y patch_y channel
+        if {$side eq "up"} {
+            set via_y [expr {$device_y + [dict get $geometry gate_y] + 0.1}]
+            set channel $drain_channel
         } else {
-            lassign [list $below $above $gate_channel] via_y patch_y channel
+            set via_y [expr {$device_y - [dict get $geometry gate_y] - 0.1}]
+            set channel $gate_channel
         }
         foreach offset [dict get $geometry gates] {
-            centred [expr {$x + $offset}] $patch_y 0.18 0.13
-            paint m1
-            via1_gate [expr {$x + $offset}] $via_y
-            stub [dict get $entry gate] [expr {$x + $offset}] $via_y $channel
+            via1_gate [expr {$device_x + $offset}] $via_y
+            stub [dict get $entry gate] [expr {$device_x + $offset}] $via_y $channel
         }
         set x [expr {$x + $half_width + $gap}]
     }
