@@ -48,7 +48,7 @@ let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
 * Up to three runs. Each starts from EN low and measures three CLKR
-* periods from 100 us; the next code assumes f in proportion to 26 + code.
+* periods from 95 us; the next code assumes f in proportion to 26 + code.
 * ----------------------------------------------------------------------
 let code = 8
 let best_code = -1
@@ -63,15 +63,15 @@ while run < 3
   alter vt2 dc = vhigh*bit2
   alter vt1 dc = vhigh*bit1
   alter vt0 dc = vhigh*bit0
-  tran 20n 150u
+  tran 20n 160u
 
   * a failed meas keeps its old value, so clear both first and check
   let tk1 = -1
   let tk4 = -1
-  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=100u
-  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=100u
+  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=95u
+  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=95u
   if tk1 < 0 or tk4 < 0
-    echo "ERROR: code $&code has fewer than four CLKR edges after 100 us"
+    echo "ERROR: code $&code has fewer than four CLKR edges after 95 us"
     quit 1
   end
   let f = 3/(tk4 - tk1)/1e3

@@ -5,50 +5,51 @@
 # --------------------------------------------------------------------------
 # Devices
 # --------------------------------------------------------------------------
-# One line per schematic device. w is the width of one finger, and the
-# schematic width is w x fingers x units. Units are separate generator cells,
-# so they can be interleaved; parallel units merge again in LVS.
+# One line per schematic device, with the kit device it is drawn as. w is
+# the width of one finger, and the schematic width is w x fingers x units.
+# Units are separate generator cells, so they can be interleaved; parallel
+# units merge again in LVS.
 #
-# name    type  w     l     fingers units  drain  gate   source
+# name    device          w     l     fingers units  drain  gate   source
 set devices {
-    xin1    n     2     1     1       2      d1     ct     tail
-    xin2    n     2     1     1       2      d2     VREF   tail
-    xbd     n     2     4     1       1      ITAIL  ITAIL  VSS
-    xbt     n     2     4     1       1      tail   ITAIL  VSS
-    xboff   n     0.42  0.5   1       1      ITAIL  ENAB   VSS
-    xclamp  n     0.42  0.5   1       1      ct     ENAB   VSS
-    xsd     n     0.42  0.3   1       1      ct     VO     IDIS
-    xsdd    n     0.42  0.3   1       1      dumpn  vob    IDIS
-    xdpp    n     0.42  8     1       1      dumpp  dumpp  VSS
-    xvbn    n     0.42  0.5   1       1      vob    VO     VSS
-    xo3     n     1     2     1       1      om     om     VSS
-    xo4     n     1     2     1       2      VO     om     VSS
-    xpd3    n     0.42  0.5   1       1      VO     ENAB   VSS
-    xn1a    n     0.42  0.5   1       1      done   ENAB   VSS
-    xn1b    n     0.42  0.5   1       1      done   START  VSS
-    xn2a    n     0.42  0.15  1       1      START  VO     VSS
-    xn2b    n     0.42  0.5   1       1      START  done   VSS
-    xl1     p     2     8     1       1      d1     d1     VDDA
-    xl4     p     2     8     1       1      d2     d2     VDDA
-    xx2     p     2     8     1       2      d1     d2     VDDA
-    xx3     p     2     8     1       2      d2     d1     VDDA
-    xo1     p     1     4     1       2      VO     d1     VDDA
-    xo2     p     1     4     1       2      om     d2     VDDA
-    xsc     p     0.42  0.3   1       1      ct     VO     ICHG
-    xscd    p     0.42  0.3   1       1      dumpp  vob    ICHG
-    xdpn    p     4     1     1       1      dumpn  dumpn  VDDA
-    xvbp    p     0.42  0.5   1       1      vob    VO     VDDA
-    xpd1    p     0.42  0.5   1       1      d1     ENA    VDDA
-    xpd2    p     0.42  0.5   1       1      d2     ENA    VDDA
-    xn1p    p     0.42  0.5   1       1      n1x    ENAB   VDDA
-    xn1q    p     0.42  0.5   1       1      done   START  n1x
-    xn2p    p     0.42  0.15  1       1      n2x    VO     VDDA
-    xn2q    p     0.42  0.5   1       1      START  done   n2x
+    xin1    nfet_01v8_lvt   2     1     1       2      d1     ct     tail
+    xin2    nfet_01v8_lvt   2     1     1       2      d2     VREF   tail
+    xbd     nfet_01v8       2     4     1       1      ITAIL  ITAIL  VSS
+    xbt     nfet_01v8       2     4     1       4      tail   ITAIL  VSS
+    xboff   nfet_01v8       0.42  0.5   1       1      ITAIL  ENAB   VSS
+    xclamp  nfet_01v8       0.42  0.5   1       1      ct     ENAB   VSS
+    xsd     nfet_01v8       0.42  0.3   1       1      ct     VO     IDIS
+    xsdd    nfet_01v8       0.42  0.3   1       1      dumpn  vob    IDIS
+    xdpp    nfet_01v8       0.42  8     1       1      dumpp  dumpp  VSS
+    xvbn    nfet_01v8       0.42  0.5   1       1      vob    VO     VSS
+    xo3     nfet_01v8       1     2     1       1      om     om     VSS
+    xo4     nfet_01v8       1     2     1       1      VO     om     VSS
+    xpd3    nfet_01v8       0.42  0.5   1       1      VO     ENAB   VSS
+    xn1a    nfet_01v8       0.42  0.5   1       1      done   ENAB   VSS
+    xn1b    nfet_01v8       0.42  0.5   1       1      done   START  VSS
+    xn2a    nfet_01v8       0.42  0.15  1       1      START  VO     VSS
+    xn2b    nfet_01v8       0.42  0.5   1       1      START  done   VSS
+    xl1     pfet_01v8_lvt   0.42  12    1       1      d1     d1     VDDA
+    xl4     pfet_01v8_lvt   0.42  12    1       1      d2     d2     VDDA
+    xx2     pfet_01v8_lvt   0.42  12    1       2      d1     d2     VDDA
+    xx3     pfet_01v8_lvt   0.42  12    1       2      d2     d1     VDDA
+    xo1     pfet_01v8_lvt   0.42  12    1       1      VO     d1     VDDA
+    xo2     pfet_01v8_lvt   0.42  12    1       1      om     d2     VDDA
+    xsc     pfet_01v8       0.42  0.3   1       1      ct     VO     ICHG
+    xscd    pfet_01v8       0.42  0.3   1       1      dumpp  vob    ICHG
+    xdpn    pfet_01v8       4     1     1       1      dumpn  dumpn  VDDA
+    xvbp    pfet_01v8       0.42  0.5   1       1      vob    VO     VDDA
+    xpd1    pfet_01v8       0.42  0.5   1       1      d1     ENA    VDDA
+    xpd2    pfet_01v8       0.42  0.5   1       1      d2     ENA    VDDA
+    xn1p    pfet_01v8       0.42  0.5   1       1      n1x    ENAB   VDDA
+    xn1q    pfet_01v8       0.42  0.5   1       1      done   START  n1x
+    xn2p    pfet_01v8       0.42  0.15  1       1      n2x    VO     VDDA
+    xn2q    pfet_01v8       0.42  0.5   1       1      START  done   n2x
 }
 
 # Timing capacitor: top plate, bottom plate, unit size in um, array size
 set capacitor {
-    top ct  bottom VSS  w 24.6  l 24.6  columns 2  rows 2
+    top ct  bottom VSS  w 19.5  l 19.5  columns 4  rows 3
 }
 
 # --------------------------------------------------------------------------
@@ -56,16 +57,19 @@ set capacitor {
 # --------------------------------------------------------------------------
 # Gates go down to the channel below the row, or up to the drain and source
 # channel above it where the gate is long enough to pass between the stubs.
+# A turned row stands its units on end, drain up and source down, with the
+# gate pad at the side and its stub up, which keeps long gates short along
+# the channel.
 #
 # pair A B          common-centroid pair with dummies at both ends
 # ratio A B C D     loads A B, cross-coupled C D, interdigitated, dummies
 # mirror REF OUT    reference in the middle of the output units, dummies
 # fingers A B ...   every unit in the order given
 set rows {
-    n down {{fingers xclamp xsd xsdd xdpp xvbn xboff xo3 xo4 xpd3 xn1a xn1b xn2a xn2b}}
-    n up   {{pair xin1 xin2} {mirror xbd xbt}}
-    p up   {{fingers xpd1 xpd2} {pair xo1 xo2} {ratio xl1 xl4 xx2 xx3}}
-    p down {{fingers xsc xscd xdpn xvbp xn1p xn1q xn2p xn2q}}
+    n down   {{fingers xclamp xsd xsdd xdpp xvbn xboff xo3 xo4 xpd3 xn1a xn1b xn2a xn2b}}
+    n up     {{pair xin1 xin2} {mirror xbd xbt}}
+    p turned {{fingers xpd1 xpd2 xo1 xo2} {ratio xl1 xl4 xx2 xx3}}
+    p down   {{fingers xsc xscd xdpn xvbp xn1p xn1q xn2p xn2q}}
 }
 
 # Comparator nodes: nearest tracks to the row, a free track beside each
@@ -85,6 +89,9 @@ set track_width  0.4
 set spine_pitch  1.2
 set spine_width  0.4
 set stub_width   0.28
+
+# gate edge to gate contact centre, as the kit's generators draw it
+set pad_space    {n 0.275 p 0.32}
 
 # ==========================================================================
 # Drawing primitives
@@ -136,16 +143,12 @@ proc via3 {x y} {
 # ==========================================================================
 # Device cells from the kit generators
 # ==========================================================================
-proc gate_offset {type} {
-    return [expr {$type eq "n" ? 0.275 : 0.32}]
-}
-
 # Each unit has one gate pad, on the side its gate is routed to. The
-# generator then centres the lopsided device in its cell, so the offset of
-# the diffusion is read back from the drawn cell.
-proc unit_cell {type w l fingers side} {
-    global unit_offset
-    set name [string map {. p} "sevclk_core_${type}fet_w${w}_l${l}_f${fingers}_$side"]
+# generator then centres the lopsided device in its cell, so the positions
+# of the diffusion and the gate pads are read back from the drawn cell.
+proc unit_cell {model w l fingers side} {
+    global unit_offset pad_space
+    set name [string map {. p} "sevclk_core_${model}_w${w}_l${l}_f${fingers}_$side"]
     if {[dict exists $unit_offset $name]} {
         return $name
     }
@@ -153,26 +156,48 @@ proc unit_cell {type w l fingers side} {
         error "$name: the generator alternates gate pads on short fingers"
     }
     load $name -silent
-    set generator [expr {$type eq "n" ? "nfet_01v8" : "pfet_01v8"}]
-    set parameters [dict merge [sky130::sky130_fd_pr__${generator}_defaults] \
+    set narrow [expr {$l > 1.0}]
+    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [dict create w $w l $l nf $fingers m 1 guard 0 \
-            topc [expr {$side eq "up"}] botc [expr {$side eq "down"}]]]
-    sky130::sky130_fd_pr__${generator}_draw $parameters
+            topc [expr {!$narrow && $side eq "up"}] botc [expr {!$narrow && $side eq "down"}]]]
+    sky130::sky130_fd_pr__${model}_draw $parameters
+
+    # A long gate gets a narrow neck and one contact at its middle instead
+    # of a pad along its whole length, which would add about 2.5 fF over
+    # the well for a 12 um gate.
+    if {$narrow} {
+        set pitch [expr {$l + 0.29}]
+        set sign [expr {$side eq "up" ? 1 : -1}]
+        set pad_y [expr {$sign * ($w / 2.0 + [dict get $pad_space [string index $model 0]])}]
+        for {set k 0} {$k < $fingers} {incr k} {
+            set pad_x [expr {(($k + 0.5) - $fingers / 2.0) * $pitch}]
+            rect poly [expr {$pad_x - 0.18}] [expr {$sign * $w / 2.0}] \
+                [expr {$pad_x + 0.18}] $pad_y
+            centred $pad_x $pad_y 0 0
+            sky130::draw_contact 0.2 0 0.08 0.08 0.17 poly pc li horz
+            centred $pad_x $pad_y 0.085 0.085
+            sky130::mcon_draw horz
+        }
+    }
     box values -1000000 -1000000 1000000 1000000
-    select area ${type}diff
+    select area [string index $model 0]diff
     lassign [select bbox] x1 y1 x2 y2
+    select clear
+    select area polycont
+    lassign [select bbox] pad_x1 pad_y1 pad_x2 pad_y2
     select clear
     select top cell
     lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
     dict set unit_offset $name [dict create \
         x [expr {($x1 + $x2) / 400.0}] y [expr {($y1 + $y2) / 400.0}] \
+        pad [expr {($pad_y1 + $pad_y2 - $y1 - $y2) / 400.0}] \
         bottom [expr {$cell_y1 / 200.0}] top [expr {$cell_y2 / 200.0}]]
     return $name
 }
 
 # Drain and source strips alternate from the left, drain first, about the
 # centre of the diffusion.
-proc unit_geometry {type w l fingers} {
+proc unit_geometry {model w l fingers} {
     set pitch [expr {$l + 0.29}]
     set left [expr {-$fingers * $pitch / 2.0}]
     set strips {}
@@ -184,7 +209,6 @@ proc unit_geometry {type w l fingers} {
         lappend gates [expr {$left + ($k + 0.5) * $pitch}]
     }
     return [dict create strips $strips gates $gates \
-        gate_y [expr {$w / 2.0 + [gate_offset $type]}] \
         half_width [expr {$fingers * $pitch / 2.0 + 0.145}]]
 }
 
@@ -197,14 +221,14 @@ proc device {name} {
 }
 
 proc gate_side {gates entry} {
-    if {$gates eq "up" && [dict get $entry l] >= 0.55} {
+    if {$gates eq "turned" || ($gates eq "up" && [dict get $entry l] >= 0.55)} {
         return up
     }
     return down
 }
 
 proc size {entry} {
-    return [list [dict get $entry type] [dict get $entry w] [dict get $entry l] \
+    return [list [dict get $entry model] [dict get $entry w] [dict get $entry l] \
         [dict get $entry fingers]]
 }
 
@@ -257,7 +281,7 @@ proc expand_row {type segments rail} {
         foreach name $names index [lsearch -all $names *] {
             if {$name ne "-"} {
                 set entry [device $name]
-                if {[dict get $entry type] ne $type} {
+                if {[string index [dict get $entry model] 0] ne $type} {
                     error "$name is not of type $type"
                 }
                 lappend units [dict merge $entry [dict create name $name]]
@@ -319,8 +343,8 @@ proc track_order {nets} {
 # Build
 # ==========================================================================
 set device_table {}
-foreach {name type w l fingers units drain gate source} $devices {
-    dict set device_table $name [dict create type $type w $w l $l \
+foreach {name model w l fingers units drain gate source} $devices {
+    dict set device_table $name [dict create model $model w $w l $l \
         fingers $fingers units $units drain $drain gate $gate source $source]
 }
 
@@ -354,7 +378,12 @@ foreach {type gates segments} $rows {
         } else {
             lappend gate_nets [dict get $entry gate]
         }
-        lappend drain_nets [dict get $entry drain] [dict get $entry source]
+        if {$gates eq "turned"} {
+            lappend drain_nets [dict get $entry drain]
+            lappend gate_nets [dict get $entry source]
+        } else {
+            lappend drain_nets [dict get $entry drain] [dict get $entry source]
+        }
     }
     dict set tracks [expr {2 * $index}] [lreverse [track_order $gate_nets]]
     dict set tracks [expr {2 * $index + 1}] [track_order $drain_nets]
@@ -431,9 +460,15 @@ foreach {type gates segments} $rows units $row_units {
     set below 0
     set above 0
     foreach entry $units {
-        set offset [dict get $unit_offset [unit_cell {*}[size $entry] [gate_side $gates $entry]]]
-        set below [expr {max($below, -[dict get $offset bottom])}]
-        set above [expr {max($above, [dict get $offset top])}]
+        set cell [unit_cell {*}[size $entry] [gate_side $gates $entry]]
+        if {$gates eq "turned"} {
+            set half_width [dict get [unit_geometry {*}[size $entry]] half_width]
+            set below [expr {max($below, $half_width)}]
+            set above [expr {max($above, $half_width)}]
+        } else {
+            set below [expr {max($below, -[dict get $unit_offset $cell bottom])}]
+            set above [expr {max($above, [dict get $unit_offset $cell top])}]
+        }
     }
     set ring_bottom [expr {$y + 0.5}]
     set centre [expr {$ring_bottom + $ring_space + $below}]
@@ -445,29 +480,56 @@ foreach {type gates segments} $rows units $row_units {
         set side [gate_side $gates $entry]
         set cell [unit_cell {*}[size $entry] $side]
         set geometry [unit_geometry {*}[size $entry]]
-        set half_width [dict get $geometry half_width]
-        set x [expr {$x + $half_width}]
-        box values [u $x] [u $centre] [u $x] [u $centre]
-        getcell $cell child 0 0
-        set device_x [expr {$x + [dict get $unit_offset $cell x]}]
-        set device_y [expr {$centre + [dict get $unit_offset $cell y]}]
-        foreach {offset terminal} [dict get $geometry strips] {
-            set net [dict get $entry $terminal]
-            via1_vertical [expr {$device_x + $offset}] $device_y
-            stub $net [expr {$device_x + $offset}] $device_y $drain_channel
-        }
-        if {$side eq "up"} {
-            set via_y [expr {$device_y + [dict get $geometry gate_y] + 0.1}]
-            set channel $drain_channel
+        set offset [dict get $unit_offset $cell]
+        if {$gates eq "turned"} {
+            if {[dict get $entry fingers] > 1} {
+                error "[dict get $entry name]: a turned row takes single fingers"
+            }
+            lassign [list [expr {-[dict get $offset bottom]}] [dict get $offset top] 90] \
+                left right orientation
         } else {
-            set via_y [expr {$device_y - [dict get $geometry gate_y] - 0.1}]
-            set channel $gate_channel
+            set left [dict get $geometry half_width]
+            lassign [list $left 0] right orientation
         }
-        foreach offset [dict get $geometry gates] {
-            via1_gate [expr {$device_x + $offset}] $via_y
-            stub [dict get $entry gate] [expr {$device_x + $offset}] $via_y $channel
+        set x [expr {$x + $left}]
+        box values [u $x] [u $centre] [u $x] [u $centre]
+        getcell $cell $orientation child 0 0
+
+        # terminals in the cell's frame: x, y, net, outward step of the via
+        set terminals {}
+        set device_x [dict get $offset x]
+        set device_y [dict get $offset y]
+        foreach {strip terminal} [dict get $geometry strips] {
+            lappend terminals [list [expr {$device_x + $strip}] $device_y \
+                [dict get $entry $terminal] 0 strip]
         }
-        set x [expr {$x + $half_width + $gap}]
+        set pad_y [expr {$device_y + [dict get $offset pad]}]
+        set step [expr {$side eq "up" ? 0.1 : -0.1}]
+        foreach finger [dict get $geometry gates] {
+            lappend terminals [list [expr {$device_x + $finger}] $pad_y \
+                [dict get $entry gate] $step gate]
+        }
+
+        # turned units are rotated a quarter turn clockwise
+        foreach terminal $terminals {
+            lassign $terminal cell_x cell_y net step kind
+            if {$orientation == 90} {
+                set point_x [expr {$x + $cell_y + $step}]
+                set point_y [expr {$centre - $cell_x}]
+                set upward [expr {$kind eq "gate" || $point_y > $centre}]
+            } else {
+                set point_x [expr {$x + $cell_x}]
+                set point_y [expr {$centre + $cell_y + $step}]
+                set upward [expr {$kind eq "strip" || $side eq "up"}]
+            }
+            if {$kind eq "strip"} {
+                via1_vertical $point_x $point_y
+            } else {
+                via1_gate $point_x $point_y
+            }
+            stub $net $point_x $point_y [expr {$upward ? $drain_channel : $gate_channel}]
+        }
+        set x [expr {$x + $right + $gap}]
     }
     set ring_right [expr {$x - $gap + $ring_space}]
 
