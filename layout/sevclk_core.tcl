@@ -163,8 +163,8 @@ proc unit_cell {model w l fingers side} {
     sky130::sky130_fd_pr__${model}_draw $parameters
 
     # A long gate gets a narrow neck and one contact at its middle instead
-    # of a pad along its whole length, which would add about 2.5 fF over
-    # the well for a 12 um gate.
+    # of a pad along its whole length, which adds about 2 fF over the well
+    # to a 12 um gate.
     if {$narrow} {
         set pitch [expr {$l + 0.29}]
         set sign [expr {$side eq "up" ? 1 : -1}]
@@ -286,8 +286,8 @@ proc expand_row {type segments rail} {
                 }
                 lappend units [dict merge $entry [dict create name $name]]
             } else {
-                set model [device [expr {$index == 0 ? [lindex $real 0] : [lindex $real end]}]]
-                lappend units [dict merge $model [dict create name dummy \
+                set neighbour [device [expr {$index == 0 ? [lindex $real 0] : [lindex $real end]}]]
+                lappend units [dict merge $neighbour [dict create name dummy \
                     drain $rail gate $rail source $rail]]
             }
         }
