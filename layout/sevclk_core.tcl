@@ -29,12 +29,12 @@ set devices {
     xn1b    nfet_01v8       0.42  0.5   1       1      done   START  VSS
     xn2a    nfet_01v8       0.42  0.15  1       1      START  VO     VSS
     xn2b    nfet_01v8       0.42  0.5   1       1      START  done   VSS
-    xl1     pfet_01v8_lvt   0.42  12    1       1      d1     d1     VDDA
-    xl4     pfet_01v8_lvt   0.42  12    1       1      d2     d2     VDDA
-    xx2     pfet_01v8_lvt   0.42  12    1       2      d1     d2     VDDA
-    xx3     pfet_01v8_lvt   0.42  12    1       2      d2     d1     VDDA
-    xo1     pfet_01v8_lvt   0.42  12    1       1      VO     d1     VDDA
-    xo2     pfet_01v8_lvt   0.42  12    1       1      om     d2     VDDA
+    xl1     pfet_01v8       0.42  8     1       1      d1     d1     VDDA
+    xl4     pfet_01v8       0.42  8     1       1      d2     d2     VDDA
+    xx2     pfet_01v8       0.42  8     1       2      d1     d2     VDDA
+    xx3     pfet_01v8       0.42  8     1       2      d2     d1     VDDA
+    xo1     pfet_01v8       0.42  8     1       1      VO     d1     VDDA
+    xo2     pfet_01v8       0.42  8     1       1      om     d2     VDDA
     xsc     pfet_01v8       0.42  0.3   1       1      ct     VO     ICHG
     xscd    pfet_01v8       0.42  0.3   1       1      dumpp  vob    ICHG
     xdpn    pfet_01v8       4     1     1       1      dumpn  dumpn  VDDA
@@ -49,7 +49,7 @@ set devices {
 
 # Timing capacitor: top plate, bottom plate, unit size in um, array size
 set capacitor {
-    top ct  bottom VSS  w 19.5  l 19.5  columns 4  rows 3
+    top ct  bottom VSS  w 20    l 20    columns 4  rows 3
 }
 
 # --------------------------------------------------------------------------
