@@ -357,29 +357,38 @@ fix. Entries are grouped by block.
    Long-gate rows now take their gates up into the drain and source
    channel, the input pair sits directly below the cell, and d1 and d2 take
    the tracks next to the row with a free track beside each. The long cell
-   units of the present comparator (w=0.42, l=12) stand on end in a turned
-   row, so the cell is 20 um long instead of 130 um.
+   units stand on end in a turned row, which made the cell of w=0.42,
+   l=12 units 20 um long instead of 130 um.
 
 6.6 Gate pads of long devices
-   With the present comparator the extracted core ran at 78.6 kHz at code
-   8 (100.9 kHz on the schematic), and the trim search ended at code 15
-   and 95.4 kHz. Removing the extracted capacitance of some nets in a copy
-   of the netlist gave 90.3 kHz without that of d1 and d2, 81.1 kHz without
-   that of ct and 100.7 kHz without any. The generator's gate pad runs the
-   whole length of the gate, and for a 12 um unit it put 3.4 fF on the
-   gate over the well, 13 fF on each cell node. A gate longer than 1 um
-   now gets a narrow neck and one contact at its middle. d1 and d2 fell
-   from 33 and 37 fF to 24 and 26 fF, the core runs at 81.0 kHz at code 8,
-   and the search ends at code 15 and 98.1 kHz. Of the 477 fF on ct, about
-   38 fF for each of the twelve MIM units is the plate-to-plate fringe
-   that the kit's extraction adds (53.6 fF for a 24.6 um unit).
+   With the low-VT comparator (cell units w=0.42, l=12) the extracted core
+   ran at 78.6 kHz at code 8 (100.9 kHz on the schematic), and the trim
+   search ended at code 15 and 95.4 kHz. Removing the extracted
+   capacitance of some nets in a copy of the netlist gave 90.3 kHz without
+   that of d1 and d2, 81.1 kHz without that of ct and 100.7 kHz without
+   any. The generator's gate pad runs the whole length of the gate, and for
+   a 12 um unit it put 3.4 fF on the gate over the well, 13 fF on each cell
+   node. A gate longer than 1 um now gets a narrow neck and one contact at
+   its middle, which took d1 and d2 from 33 and 37 fF to 24 and 26 fF and
+   the search to code 15 and 98.1 kHz.
 
-6.7 Trim search window too short
+6.7 Switching nodes on long tracks
+   With the standard-VT cell (w=0.42, l=8) and 20 um Ct units the core ran
+   at 78.6 kHz at code 8 and the search ended at 96.0 kHz. VO and om ran
+   from spines at the far left to devices in the middle of their rows. The
+   output devices now sit at the row ends next to the spines, and the
+   spines of VO, vob, om, d1 and d2 sit next to the rows. VO fell from 35
+   to 26 fF, and the core runs at 80.2 kHz at code 8 and 97.9 kHz at code
+   15, still short of 98 kHz. Of the 500 fF on ct, about 38 fF for each of
+   the twelve MIM units is the plate-to-plate fringe that the kit's
+   extraction adds (53.6 fF for a 24.6 um unit).
+
+6.8 Trim search window too short
    At 77 kHz the fourth CLKR edge after 100 us could fall beyond a 150 us
    run, and the search stopped with an error. Each run now lasts 160 us
    and counts edges from 95 us.
 
-6.8 Layout picture from Magic in batch
+6.9 Layout picture from Magic in batch
    ``plot pnm`` in Magic without a display draws only the contact layers,
    because the display styles that it takes colours from are not loaded.
    The picture is drawn by KLayout in batch mode with the kit's layer

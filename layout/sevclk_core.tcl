@@ -66,14 +66,17 @@ set capacitor {
 # mirror REF OUT    reference in the middle of the output units, dummies
 # fingers A B ...   every unit in the order given
 set rows {
-    n down   {{fingers xclamp xsd xsdd xdpp xvbn xboff xo3 xo4 xpd3 xn1a xn1b xn2a xn2b}}
+    n down   {{fingers xo3 xo4 xpd3 xvbn xsd xn2a xsdd xclamp xdpp xboff xn1a xn1b xn2b}}
     n up     {{pair xin1 xin2} {mirror xbd xbt}}
     p turned {{fingers xpd1 xpd2 xo1 xo2} {ratio xl1 xl4 xx2 xx3}}
-    p down   {{fingers xsc xscd xdpn xvbp xn1p xn1q xn2p xn2q}}
+    p down   {{fingers xvbp xsc xn2p xscd xdpn xn1p xn1q xn2q}}
 }
 
 # Comparator nodes: nearest tracks to the row, a free track beside each
 set guarded {d1 d2}
+
+# Switching nodes: spines next to the rows, for the shortest tracks
+set fast {VO vob om d2 d1}
 
 set ports {VDDA VSS ENA ENAB VREF ICHG IDIS ITAIL VO START}
 set rails {n VSS p VDDA}
@@ -408,6 +411,8 @@ dict for {channel nets} $tracks {
         }
     }
 }
+set spines [concat [lmap net $spines {expr {$net in $fast ? [continue] : $net}}] \
+    [lmap net $fast {expr {$net in $spines ? $net : [continue]}}]]
 set spine_x {}
 set x 0.5
 foreach net $spines {
