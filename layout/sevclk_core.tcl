@@ -411,8 +411,13 @@ dict for {channel nets} $tracks {
         }
     }
 }
-set spines [concat [lmap net $spines {expr {$net in $fast ? [continue] : $net}}] \
-    [lmap net $fast {expr {$net in $spines ? $net : [continue]}}]]
+set near {}
+foreach net $fast {
+    if {$net in $spines} {
+        lappend near $net
+    }
+}
+set spines [concat [lmap net $spines {if {$net in $near} continue; set net}] $near]
 set spine_x {}
 set x 0.5
 foreach net $spines {
