@@ -376,12 +376,13 @@ fix. Entries are grouped by block.
    With the standard-VT cell (w=0.42, l=8) and 20 um Ct units the core ran
    at 78.6 kHz at code 8 and the search ended at 96.0 kHz. VO and om ran
    from spines at the far left to devices in the middle of their rows. The
-   output devices now sit at the row ends next to the spines, and the
-   spines of VO, vob, om, d1 and d2 sit next to the rows. VO fell from 35
-   to 26 fF, and the core runs at 80.2 kHz at code 8 and 97.9 kHz at code
-   15, still short of 98 kHz. Of the 500 fF on ct, about 38 fF for each of
-   the twelve MIM units is the plate-to-plate fringe that the kit's
-   extraction adds (53.6 fF for a 24.6 um unit).
+   output devices now sit at the row ends next to the spines, the spines
+   of VO, vob, om, d1 and d2 sit next to the rows, and VO and its inverse
+   vob get a free track beside each, like d1 and d2. VO fell from 35 to
+   21 fF, with 2.7 fF to vob instead of 7.5 fF, and the core runs at
+   80.6 kHz at code 8 and 98.3 kHz at code 15. Of the 502 fF on ct, about
+   38 fF for each of the twelve MIM units is the plate-to-plate fringe
+   that the kit's extraction adds (53.6 fF for a 24.6 um unit).
 
 6.8 Trim search window too short
    At 77 kHz the fourth CLKR edge after 100 us could fall beyond a 150 us

@@ -72,11 +72,12 @@ set rows {
     p down   {{fingers xvbp xsc xn2p xscd xdpn xn1p xn1q xn2q}}
 }
 
-# Comparator nodes: nearest tracks to the row, a free track beside each
-set guarded {d1 d2}
+# Comparator nodes and VO with its inverse: nearest tracks to the row, a
+# free track beside each
+set guarded {d1 d2 VO vob}
 
 # Switching nodes: spines next to the rows, for the shortest tracks
-set fast {VO vob om d2 d1}
+set fast {VO om vob d2 d1}
 
 set ports {VDDA VSS ENA ENAB VREF ICHG IDIS ITAIL VO START}
 set rails {n VSS p VDDA}
