@@ -332,3 +332,80 @@ fix. Entries are grouped by block.
    The third disable of the wake bench was to fall as CLKR rises, but its
    first stop condition was already true in the high phase. The bench now
    waits for CLKR low before it waits for the rising edge.
+
+6. Layout
+=========
+
+6.1 Magic ends a failed script with status 0
+   In batch mode Magic reports a Tcl error in the layout script and still
+   exits with status 0, so make took a missing or half-drawn GDS as built.
+   The script prints one line after the GDS is written, and the make rule
+   fails without it.
+
+6.2 Timing capacitor placed among the channel tracks
+   The stub loop reused the variable that held the top of the last row, so
+   the MIM array and its top-plate bar were placed over the last channel.
+   DRC reported third-metal spacing and capm.2b_a errors. The top of the
+   rows is now kept in its own variable.
+
+6.3 Guard ring vias at the corners
+   With local-interconnect-to-metal vias on all four sides of the kit's
+   guard ring, the via strips met at the corners and broke the contact
+   spacing and first-metal width rules. The rings take vias on their top
+   and bottom sides only.
+
+6.4 Gate pads below the minimum metal area
+   A gate of 0.3 um or less gets a first-metal pad of 0.29 by 0.23 um
+   (0.067 um2, rule 0.083 um2), and the generator draws pads on both sides
+   of the gate. The pad that carried no via failed the area rule, and each
+   unused pad of a long cell device added about 1.7 fF to its gate over the
+   well. Every unit now has one pad, on the side its gate is routed to.
+   The generator then centres the lopsided device in its cell (0.18 um off
+   for a pfet), so the script reads the diffusion's position back from the
+   drawn cell instead of assuming it at the origin.
+
+6.5 Comparator nodes loaded by channel tracks
+   In the first placement every net ran on a full-length track in the
+   channels of four rows, and the cell nodes d1 and d2 carried about 70 fF
+   of wiring each, with 20 fF between them. With the first comparator the
+   extracted core ran at 77.4 kHz at code 8 (99.8 kHz on the schematic).
+   Long-gate rows now take their gates up into the drain and source
+   channel, the input pair sits directly below the cell, and d1 and d2 take
+   the tracks next to the row with a free track beside each. The long cell
+   units stand on end in a turned row, which made the cell of w=0.42,
+   l=12 units 20 um long instead of 130 um.
+
+6.6 Gate pads of long devices
+   With the low-VT comparator (cell units w=0.42, l=12) the extracted core
+   ran at 78.6 kHz at code 8 (100.9 kHz on the schematic), and the trim
+   search ended at code 15 and 95.4 kHz. Removing the extracted
+   capacitance of some nets in a copy of the netlist gave 90.3 kHz without
+   that of d1 and d2, 81.1 kHz without that of ct and 100.7 kHz without
+   any. The generator's gate pad runs the whole length of the gate, and for
+   a 12 um unit it put 3.4 fF on the gate over the well, 13 fF on each cell
+   node. A gate longer than 1 um now gets a narrow neck and one contact at
+   its middle, which took d1 and d2 from 33 and 37 fF to 24 and 26 fF and
+   the search to code 15 and 98.1 kHz.
+
+6.7 Switching nodes on long tracks
+   With the standard-VT cell (w=0.42, l=8) and 20 um Ct units the core ran
+   at 78.6 kHz at code 8 and the search ended at 96.0 kHz. VO and om ran
+   from spines at the far left to devices in the middle of their rows. The
+   output devices now sit at the row ends next to the spines, the spines
+   of VO, vob, om, d1 and d2 sit next to the rows, and VO and its inverse
+   vob get a free track beside each, like d1 and d2. VO fell from 35 to
+   21 fF, with 2.7 fF to vob instead of 7.5 fF, and the core runs at
+   80.6 kHz at code 8 and 98.3 kHz at code 15. Of the 502 fF on ct, about
+   38 fF for each of the twelve MIM units is the plate-to-plate fringe
+   that the kit's extraction adds (53.6 fF for a 24.6 um unit).
+
+6.8 Trim search window too short
+   At 77 kHz the fourth CLKR edge after 100 us could fall beyond a 150 us
+   run, and the search stopped with an error. Each run now lasts 160 us
+   and counts edges from 95 us.
+
+6.9 Layout picture from Magic in batch
+   ``plot pnm`` in Magic without a display draws only the contact layers,
+   because the display styles that it takes colours from are not loaded.
+   The picture is drawn by KLayout in batch mode with the kit's layer
+   properties.
