@@ -7,20 +7,18 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* twelve 20 x 20 um MIM plates, about 9.6 pF; code 8 lands on 100 kHz
-* with the comparator delay included; bottom plate (c1) on VSS
-xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct10 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct11 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct12 ct VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* nine 19.5 x 19.5 um MIM plates, about 6.8 pF and 0.34 pF of plate
+* fringe; code 8 lands on 100 kHz on the extracted core, with the comparator
+* delay near half the period; bottom plate (c1) on VSS
+xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -49,7 +49,7 @@ set devices {
 
 # Timing capacitor: top plate, bottom plate, unit size in um, array size
 set capacitor {
-    top ct  bottom VSS  w 20    l 20    columns 4  rows 3
+    top ct  bottom VSS  w 19.5  l 19.5  columns 3  rows 3
 }
 
 # --------------------------------------------------------------------------
