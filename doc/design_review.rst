@@ -206,12 +206,13 @@ changed, and the bench that now covers it.
        and td is 1.2 us, so 4 td is 48 % of the period. Ct had been halved
        to 4.9 pF to centre code 8, and the trim is concave.
      - Breaks trim step and range up, Ct off its 10 pF
-     - Ct is back at about 9.6 pF. The cell units are w=0.42 l=8 (four unit
-       gates a node) and the output branch runs at the cell current. td is
-       still about 1 us, because the idle node lags the ramp after the trip
-       point and is pulled down only by the slowly growing excess pair
-       current (design failure notes, 1.9). The delay share stays open at
-       35 to 46 %.
+     - The cell units are w=0.42 l=8 (four unit gates a node) and the
+       output branch runs at the cell current. td is still about 1 us on
+       the schematic and more on the extracted core, because the idle node
+       lags the ramp after the trip point and is pulled down only by the
+       slowly growing excess pair current (design failure notes, 1.9). Ct
+       is therefore 6.8 pF rather than 10 pF, so that code 8 lands on
+       100 kHz on the extracted core, and the delay share stays open.
      - ``osc`` prints td and the delay share (row ``td_share``) at every
        corner.
    * - D2
