@@ -333,6 +333,32 @@ fix. Entries are grouped by block.
    first stop condition was already true in the high phase. The bench now
    waits for CLKR low before it waits for the rising edge.
 
+5.3 Unknown outputs reported while every output was known
+   The first Icarus testbench of the wake gate tested its outputs with
+   ``$isunknown({clk, ena})`` and counted 22 unknown outputs, each printed
+   with known values. Icarus 13 returns 1 for a concatenation of nets even
+   when every bit is known. Each output is now tested on its own against 0
+   and 1.
+
+5.4 Equal register states from every reset seed
+   The reset test first took each register's state from the low bit of one
+   ``$random`` draw, and all 16 seeds gave the same states for two of the
+   four registers. The first draws and the low bits follow a small seed
+   closely. The states now come from the high bits of the third draw, which
+   give 14 of the 16 states over the 16 seeds.
+
+5.5 Parameter file name not passed to the model
+   A testbench parameter handed on to the model's string parameter PARAMS
+   stopped Icarus 13 at elaboration ("Unable to bind variable"), while a
+   literal string was accepted. The benches pass the file name as a macro
+   (``-DMODEL_PARAMS``), which expands to a literal.
+
+5.6 Gated edge at the instant EN fell counted after it
+   With EN stepped low in the same time step as a CLKR rising edge, the
+   testbench counted the gated edge of that instant as one after EN fell and
+   reported two. The count now leaves out an edge at the instant of the
+   fall.
+
 6. Layout
 =========
 

@@ -214,7 +214,7 @@ module sevclk_model #(parameter string PARAMS = "") (
 
     level = 1'b1;
     forever begin
-      while ($isunknown(T)) begin
+      while (^T === 1'bx) begin
         CLKR  = 1'bx;
         level = 1'b1;
         @(T);

@@ -162,3 +162,25 @@ The trim bench sets the run time: one transient holds each of the 16 codes for 9
 - The real-number model, the logic bench and reset test, the OpenROAD flow, the drawn core,
   three of the four planted faults and the datasheet are not built yet.
 
+
+## 9. Real-number model and wake gate testbench
+
+`model/sevclk_model.sv` is a real-number model of the oscillator for Icarus Verilog
+(`-g2012`). It gives the period from T = 2 Ct ΔVH / Itune + 4 td, recomputed at every half
+period from the present VDD, TEMP and trim code, raises RDY t_ready after EN and starts CLKR
+t_first after EN. Its parameters come from a text file that is named by the PARAMS parameter
+and listed at the top of the model. A missing, unknown or unparsed entry stops the run.
+Until parameter files fitted from block runs exist, the testbench uses the hand-written
+typical set `tests/cases/model_typical.params` (code 8 at 100.4 kHz, t_wake 53.8 us).
+
+The `logic` bench of `signoff/sevclk.toml` runs `benches/logic/run.tcl`, which compiles and
+runs the two Icarus benches below around the model and `rtl/sevclk_wake.sv`. It prints no
+figure and exits with status 1 when a compile or a run fails or a check is missing.
+
+| bench | checks | figure |
+|---|---|---|
+| `benches/logic/logic_tb.sv` | release on the fourth CLKR rising edge after EN and RDY, no gated pulse under 40 % of a period for EN falling in a high phase, in a low phase and up to 1 ns either side of a CLKR rising edge, EN pulses of one to three periods from off and while running, RDY late and RDY dropped while running, CLK and ENA low once the gate closes (122 checks) | failures |
+| `benches/logic/reset_tb.sv` | X or Z on CLK, ENA, CLKR and RDY from the reset by RDY through 200 us of a following enable (16 gated edges) and 100 us after it, from 16 seeded random register states and from all registers unknown | reset_x |
+
+The planted fault `tests/faults/wake_count_short.patch` drops the count stage from the
+gate, so CLK is released on the third edge, and must fail `logic_bench`.
