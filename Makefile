@@ -4,7 +4,6 @@
 SHELL       := /bin/bash
 export TMPDIR ?= /tmp
 
-KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCL_TESTS   := $(wildcard tests/test_*.tcl)
 
@@ -13,15 +12,57 @@ TCL_TESTS   := $(wildcard tests/test_*.tcl)
 # --------------------------------------------------------------------------
 # Build
 # --------------------------------------------------------------------------
-all: build/sevclk_wake.spice build/gds/sevclk_core.gds
+all: build/sevclk_wake.spice build/flow/timing_slow.rpt build/flow/timing_fast.rpt build/flow/equiv.log \
+     build/gds/sevclk_core.gds
 
 build/sevclk_wake.v: rtl/sevclk_wake.sv rtl/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build
 	yosys -q -l build/synth.log -c rtl/synth.tcl
 
-build/sevclk_wake.spice: build/sevclk_wake.v scripts/spice_by_pin.tcl
-	tclsh scripts/spice_by_pin.tcl -ports "EN RDY CLKR CLK ENA" build/sevclk_wake.v $(KIT_CELLS) $@
+# --------------------------------------------------------------------------
+# Wake gate through the stock flow
+# --------------------------------------------------------------------------
+include flow/corners.mk
+
+FLOW_RESULTS := build/flow/results/sky130hd/sevclk_wake/base
+FLOW_INPUTS  := rtl/sevclk_wake.sv flow/config.mk flow/corners.mk flow/sevclk_wake.sdc
+KIT_CDL      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+OPENROAD     := openroad -no_init -threads 2 -exit
+LIB_slow     := $(SLOW_LIB_FILES)
+LIB_fast     := $(FAST_LIB_FILES)
+
+# The stock flow follows its stages but not its settings, so any change of
+# input starts it again in an empty folder. The stamp is written only once
+# the whole flow has passed, so a failed run never counts as finished.
+build/flow/finished: $(FLOW_INPUTS)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the stock flow"; exit 1; }
+	rm -rf build/flow
+	mkdir -p build/flow
+	@start=$$(date +%s); \
+	 if $(MAKE) -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	        WORK_HOME=. NUM_CORES=2 > build/flow/flow.log 2>&1; then \
+	     echo "flow_wall_s = $$(( $$(date +%s) - start ))" > $@; cat $@; \
+	 else \
+	     tail -n 30 build/flow/flow.log; echo "stock flow FAILED, see build/flow/flow.log"; exit 1; \
+	 fi
+
+build/flow/timing_%.rpt: build/flow/finished flow/timing.tcl flow/sevclk_wake.sdc
+	TIMING_LIBERTY=$(LIB_$*) TIMING_RESULTS=$(FLOW_RESULTS) TIMING_REPORT=$@ \
+	    $(OPENROAD) flow/timing.tcl > build/flow/timing_$*.log 2>&1 \
+	    || { tail -n 20 build/flow/timing_$*.log; exit 1; }
+
+build/flow/equiv.log: build/sevclk_wake.v build/flow/finished flow/equiv.tcl
+	EQUIV_GOLD=build/sevclk_wake.v EQUIV_GATE=$(FLOW_RESULTS)/6_final.v \
+	    yosys -q -l $@.tmp -c flow/equiv.tcl > /dev/null 2>&1 \
+	    || { grep -E 'ERROR|FAIL' $@.tmp; echo "routed wake gate differs from rtl/synth.tcl"; exit 1; }
+	mv $@.tmp $@
+
+build/sevclk_wake.spice: build/flow/finished flow/netlist.tcl
+	NETLIST_RESULTS=$(FLOW_RESULTS) NETLIST_CDL=$(KIT_CDL) NETLIST_OUTPUT=$@ \
+	    $(OPENROAD) flow/netlist.tcl > build/flow/netlist.log 2>&1 \
+	    || { tail -n 20 build/flow/netlist.log; exit 1; }
 
 # --------------------------------------------------------------------------
 # Drawn core

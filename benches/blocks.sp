@@ -35,7 +35,7 @@ xptat sup_ptat 0 ena enab vbp vref rdy                              sevclk_ptat
 xtrim sup_trim 0 ena enab vbp start t3 t2 t1 t0 ichg idis itail     sevclk_trim
 xcore sup_core 0 ena enab vref ichg idis itail vo start             sevclk_core
 xout  sup_out  0 ena enab vbp vo clkr                               sevclk_out
-xwake vddd 0 en rdy clkr clk ena                                    sevclk_wake
+xwake clk clkr en ena rdy 0 vddd                                    sevclk_wake
 
 cwvbp   vbp   0 30f
 cwenab  enab  0 20f

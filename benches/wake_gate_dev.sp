@@ -41,7 +41,7 @@ ren    en_src   en  1k
 * ---------------------------------------------------------------------------
 * Gate and loads
 * ---------------------------------------------------------------------------
-xwake  vddd 0 en rdy clkr clk ena sevclk_wake
+xwake  clk clkr en ena rdy 0 vddd sevclk_wake
 cclk   clk  0   10f
 cena   ena  0   50f
 

@@ -28,7 +28,7 @@ xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
 cload  clk 0 10f
 
 * gate latch forced open: its storage node high, its inverted node low
-.ic v(xdut.xwake.x_7_.a_560_47#)=0.8 v(xdut.xwake.x_7_.a_715_21#)=0
+.ic v(xdut.xwake.xgate$_dlatch_n_.a_560_47#)=0.8 v(xdut.xwake.xgate$_dlatch_n_.a_715_21#)=0
 
 .option method=gear
 

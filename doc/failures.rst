@@ -318,7 +318,15 @@ fix. Entries are grouped by block.
 4.4 Yosys port order
    The converter first wrote the wake gate's ports in Yosys's order, which
    did not match the top level's positional instance. The port order is now
-   a required argument of the converter, and the build passes it.
+   a required argument of the converter, and the build passes it. The
+   converter has since given way to the netlist that OpenROAD writes from
+   the routed database, whose port order the build checks.
+
+4.5 Core too small for the stock power grid
+   The first flow runs sized the core from a utilisation figure and stopped
+   in the power grid step (PDN-0185), because the gate's 150 um2 of cells
+   gave a core narrower than the stock grid's met4 and met5 strap offset and
+   width. The flow now sets a 45 um die with a 35 um core.
 
 5. Benches
 ==========

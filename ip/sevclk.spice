@@ -8,7 +8,7 @@ xptat VDDA VSS ENA ENAB VBP VREF RDY                                   sevclk_pt
 xtrim VDDA VSS ENA ENAB VBP START T3 T2 T1 T0 ICHG IDIS ITAIL          sevclk_trim
 xcore VDDA VSS ENA ENAB VREF ICHG IDIS ITAIL VO START                  sevclk_core
 xout  VDDA VSS ENA ENAB VBP VO CLKR                                    sevclk_out
-xwake VDDD VSS EN RDY CLKR CLK ENA                                     sevclk_wake
+xwake CLK CLKR EN ENA RDY VSS VDDD                                     sevclk_wake
 
 * --------------------------------------------------------------------------
 * Estimated wire loads between blocks

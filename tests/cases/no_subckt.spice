@@ -1,2 +1,0 @@
-* A cell file with no subcircuits
-.param nokit=1

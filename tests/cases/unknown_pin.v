@@ -1,5 +1,0 @@
-module known (clock, data, reset_n, q);
-  input clock, data, reset_n;
-  output q;
-  sky130_fd_sc_hd__dfrtp_1 flop (.CLK(clock), .D(data), .SET_B(reset_n), .Q(q));
-endmodule

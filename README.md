@@ -94,8 +94,8 @@ The top level `ip/sevclk.spice` has the ports below.
 ## 4. Blocks and files
 
 Each analog block is a hand-written SPICE subcircuit in `ip/`, and the top level is wiring
-only. The wake-up gate is SystemVerilog, synthesised to sky130_fd_sc_hd cells by Yosys and
-converted to SPICE by pin name.
+only. The wake-up gate is SystemVerilog, placed and routed in sky130_fd_sc_hd cells by the
+stock OpenROAD flow, and its SPICE netlist is written from the routed database (section 9).
 
 | block | file | function |
 |---|---|---|
@@ -106,8 +106,9 @@ converted to SPICE by pin name.
 | wake-up gate | `rtl/sevclk_wake.sv` | two-flop synchroniser and count on CLKR, latch gate transparent while CLKR is low |
 | top | `ip/sevclk.spice` | wiring and estimated wire loads |
 
-The benches are plain ngspice decks in `benches/`, and `scripts/` holds the netlist
-converter and the waveform measurements of the wake and trim benches.
+The benches are plain ngspice decks in `benches/`, and `scripts/` holds the waveform
+measurements of the wake and trim benches and the reading of the flow's reports. `flow/`
+holds the wake gate's flow settings, constraints and OpenROAD scripts.
 
 ## 5. Sign-off
 
@@ -159,6 +160,75 @@ The trim bench sets the run time: one transient holds each of the 16 codes for 9
   margin there is 59.7 degrees (see `doc/failures.rst`, section 2.2).
 - Ct is about 4.9 pF rather than 10 pF. The four-transistor cell, sized for the mismatch row,
   gives a comparator delay of 1.2 us, so 4 td is nearly half of the 10 us period.
-- The real-number model, the logic bench and reset test, the OpenROAD flow, the drawn core,
+- The real-number model, the logic bench and reset test, the drawn core,
   three of the four planted faults and the datasheet are not built yet.
 
+
+## 9. Wake-up gate layout
+
+The wake-up gate is placed and routed by the stock OpenROAD flow for sky130hd, with the
+settings in `flow/config.mk` and the constraints in `flow/sevclk_wake.sdc`. Yosys reads
+`rtl/sevclk_wake.sv` through its slang front end. The flow repairs timing at two corners,
+each with the kit's own Liberty (slow `ss_100C_1v60`, fast `ff_n40C_1v95`), with a hold
+margin of 0.1 ns and derates of 5 % early and late on cells and nets. CLKR is the only
+clock, at 10 us. EN, RDY and ENA are bounded to 100 ns rather than timed against an edge,
+because no clock at the other end samples them. The die is 45 um square with a 35 um
+core, the least that takes the stock power grid.
+
+The build takes three things from the routed database. Each corner is timed again in its
+own OpenROAD session, with that corner's Liberty alone and the parasitics that the flow
+extracted (`flow/timing.tcl`). The SPICE netlist for the whole-circuit benches is written
+by `write_cdl` against the kit's CDL, after `global_connect` has tied VPWR and VPB to
+VDDD and VGND and VNB to VSS (`flow/netlist.tcl`). Yosys proves the routed netlist equal
+in function to the plain synthesis of `rtl/synth.tcl`, by temporal induction from the
+cleared state (`flow/equiv.tcl`). A failure in any of these stops the build.
+
+The netlist's subcircuit `sevclk_wake` has the ports below, in this order. The supplies
+are the power grid's own pins, with VDD renamed VDDD, so the netlist is used as written.
+
+| position | port | direction |
+|---|---|---|
+| 1 | CLK | output |
+| 2 | CLKR | input |
+| 3 | EN | input |
+| 4 | ENA | output |
+| 5 | RDY | input |
+| 6 | VSS | supply |
+| 7 | VDDD | supply |
+
+The `flow` bench reads the routing metrics and both timing reports, and gives the figures
+below, shown by `signoff sim signoff/sevclk.toml flow --corner tt`.
+
+| figure | slow | fast |
+|---|---|---|
+| routing and antenna violations | 0 | 0 |
+| setup slack | 96.69 ns | 98.91 ns |
+| hold slack | 0.644 ns | 0.163 ns |
+
+At both corners the setup figure is the 100 ns bound on ENA, and the hold figure is the
+check from sync2 to the count. The flow took 143 s on two cores, and `make all` 147 s
+from an empty flow folder.
+
+The routed gate has 26 logic cells and 14 taps against the plain synthesis's 8 cells,
+because the flow adds port buffers, a clock tree and one hold buffer. The transistor
+bench of the gate alone (`benches/wake_gate_dev.sp`) still passes, with the first gated
+edge 0.6 ns after CLKR's fourth rising edge. Its VDDD current while running at typical
+is 24.3 nA against 8.4 nA for the plain netlist, within the gate's 50 nA budget. The
+whole circuit's wake bench at tt (`signoff sim signoff/sevclk.toml wake --corner tt`)
+moves by 2 ns at most, as the table below gives.
+
+| figure | plain netlist | routed netlist |
+|---|---|---|
+| t_first_us, 1.8 V | 51.127 | 51.127 |
+| t_first_us, 1.62 V | 57.251 | 57.253 |
+| pulse_min_pct, 1.8 V | 49.157 | 49.157 |
+| first gated edge after EN and RDY | 4th | 4th |
+
+Known limits of the layout:
+
+- CLKR is given the 5 ns edge that the output stage may have. That is past the kit's
+  1.5 ns transition limit at the two first clock buffers, whose delays are then taken
+  from beyond their Liberty tables. The timing reports list both pins.
+- OpenSTA infers no clock-gating check at the NAND that gates CLK, so a glitch-free CLK
+  is shown by the transistor benches only.
+- The flow extracts one nominal set of parasitics, which the bench uses at both corners.
