@@ -77,9 +77,13 @@ build/gds/sevclk_core.gds: layout/sevclk_core.tcl
 	@grep -q '^sevclk_core: .* wrote $@' build/gds/sevclk_core.log \
 	    || { tail -n 20 build/gds/sevclk_core.log; exit 1; }
 
-# picture of the drawn core for the documents, not part of all
+# pictures for the documents, not part of all; the wake-up waveform comes
+# from the wake bench of the last sign-off run at tt
 .PHONY: plot
-plot: doc/sevclk_core_layout.png
+plot: doc/sevclk_core_layout.png doc/sevclk_wake.png
+
+doc/sevclk_wake.png: build/signoff/sevclk/spec/wake/tt/wake.dat scripts/plot_wake.tcl
+	tclsh scripts/plot_wake.tcl $< $@
 
 doc/sevclk_core_layout.png: build/gds/sevclk_core.gds layout/plot_core.py
 	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@

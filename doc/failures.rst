@@ -367,6 +367,19 @@ fix. Entries are grouped by block.
    reported two. The count now leaves out an edge at the instant of the
    fall.
 
+5.7 Run time held by the flip-flops' tolerances
+   The whole-circuit runs take about three times as many time points with
+   ``trtol=1`` as with the default, and the CI run takes longer than its
+   30 minutes on 8 cores. The gate alone (``benches/wake_gate_dev.sp``) was
+   run with the tolerances relaxed: ``chgtol=1e-18`` alone gave 9 failed
+   checks, ``trtol=1`` alone 3, neither 4, ``trtol=2`` or ``3`` with
+   ``chgtol=1e-18`` 4 and 3, and the gear method with ``chgtol=1e-18`` 7.
+   Each time the first enable released a pulse half a period early. Only
+   ``trtol=1 chgtol=1e-18`` passes, so it stays for every deck. Measuring
+   the mismatch samples on CLKR from 40 us instead of CLK from 80 us was
+   tried as well, and read 3.6 % low on one sample, because the frequency
+   is still rising then. It was not kept.
+
 6. Layout
 =========
 
