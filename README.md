@@ -2,16 +2,18 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.55 uA at typical. It is a relaxation
-oscillator: a ramp on the timing capacitor Ct is compared with VREF by a four-transistor
-hysteresis comparator, and each decision reverses the charging current Itune. A 4-bit trim
-(T3..T0) sets Itune, EN powers the IP up and down, and a wake-up gate releases CLK on the
-fourth raw clock edge after enable.
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.16 uA at typical. It is a
+relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
+7.1 pF with fringe) is compared with VREF by a four-transistor hysteresis comparator, and
+each decision reverses the charging current Itune. A 4-bit trim (T3..T0) sets Itune, EN
+powers the IP up and down, and a wake-up gate releases CLK on the fourth raw clock edge
+after enable. The datasheet is `doc/datasheet.rst`.
 
 The comparator's window scales with the thermal voltage, ΔVH = 4 VTE (rH − 1)/(rH + 1)
 with VTE = n kT/q of its input pair, and Itune is mirrored from the PTAT current
-ΔVBE/R = (kT/q) ln 8 / R, so kT/q cancels in f = Itune / (2 Ct ΔVH + 4 td Itune), where td
-is the comparator delay, itself biased from a copy of the trimmed bank.
+ΔVBE/R = (kT/q) ln 8 / R, so kT/q cancels in the first term of the period
+T = 2 Ct ΔVH / Itune + 4 td. The comparator delay td is the second term, and in this
+revision it is about half of the period (section 8).
 
 ## 1. Block diagram
 
@@ -22,8 +24,8 @@ is the comparator delay, itself biased from a copy of the trimmed bank.
            │                 │ VBP, VREF
            │                 ▼
            │           sevclk_trim ──ICHG, IDIS, ITAIL──► sevclk_core ──VO──► sevclk_out
-           │  T3..T0 ─► (26 + code) Iu                   (switches, Ct,        (ratioed input,
-           │                                              pair + 4T cell)       starved stages,
+           │  T3..T0 ─► Itune = (26 + code) Iu           (switches, Ct,        (ratioed input,
+           │            ITAIL = (11 + code) Iu            pair + 4T cell)       starved stages,
            │                                                                    sharp inverter)
            └──────────────────────────── CLKR ◄─────────────────────────────────────┘
  CLK ◄── sevclk_wake (two-flop synchroniser, count, latch gate)
@@ -31,54 +33,31 @@ is the comparator delay, itself biased from a copy of the trimmed bank.
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/sevclk.toml`, made by `.ci/run` in a
-clean clone of this revision (23.1 minutes on 8 cores). Each is simulated on the schematic,
-with junction areas and estimated wire loads, because no block is drawn yet. A range is the
-least and greatest value over the row's supply and temperature points at that corner. The
-corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V,
-70 C, low R and C); a dash means that the row does not run at that corner. The rows after
-`drift_temp_stretch` are the project's own. Rows that miss, and parts not built, are listed
-with their reasons in `signoff/pending`, so the run is expected to end `SIGNOFF OPEN`. In the run that made these figures the
-planted-fault check failed, because `ptat_start` already fails at fast without the fault;
-that check has since been listed in `signoff/pending`, and no whole run was made after it.
+The table below gives every row of `signoff/sevclk.toml` at each corner, written by
+`scripts/results_table.tcl` from the `values.csv` of the CI run named under it. The corners
+are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R
+and C); a range is the least and greatest figure over the row's supply and temperature
+points at that corner, and a dash means that the row does not run there. Every
+whole-circuit run simulates the core from its drawn layout, extracted for capacitance, and
+every other block from its schematic with junction areas and estimated wire loads; signoff
+labels such a run `schematic`. The PTAT benches (`ptat_pm`, `ptat_start`, `ptat_current`)
+hold no core. The rows from `wake_ramp_early` on are the project's own. Rows that miss are
+listed with their reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
-| row | limit | tt | slow | fast | status | from |
-|---|---|---|---|---|---|---|
-| f_trimmed | ≥ 98 and ≤ 102 kHz | 99.23 | – | – | met | schematic |
-| f_drift | ≥ -12 and ≤ 12 % | -4.813 to 5.402 | -4.654 to 4.988 | -7.713 to 3.91 | met | schematic |
-| idd_run | ≤ 2 uA | 1.554 | – | – | met | schematic |
-| idd_pd | ≤ 50 nA | – | – | 1.011 | met | schematic |
-| t_wake | ≤ 150 us | 71.41 | 97.36 | 65.78 | met | schematic |
-| pulse_min | ≥ 40 % | 49.76 | 49.14 | 48.69 | met | schematic |
-| ptat_pm | ≥ 55 deg | 65.56 | 71.69 | 59.71 | met | schematic |
-| ptat_start | ≥ 1 | 1 | 1 | 0 | missed, pending | schematic |
-| f_sigma | sigma/mean ≤ 0.05 | 0.04844 | – | – | met | schematic |
-| trim_step | ≤ 3 % | 3.085 | 3.114 | 3.036 | missed, pending | schematic |
-| trim_range_dn | ≥ 20 % | 23.88 | 24.24 | 23.41 | met | schematic |
-| trim_range_up | ≥ 20 % | 19.99 | 20.02 | 19.44 | missed, pending | schematic |
-| model_err | ≤ 3 % | – | – | – | pending, not built | – |
-| f_typ | ≥ 98 and ≤ 102 kHz | 99.28 | – | – | met | schematic |
-| f_corners | ≥ 60 and ≤ 160 kHz | 99.28 | 83.96 | 120.8 | met | schematic |
-| logic_bench | ≤ 0 | – | – | – | pending, not built | – |
-| logic_reset | ≤ 0 | – | – | – | pending, not built | – |
-| flow_violations | ≤ 0 | – | – | – | pending, not built | – |
-| setup_slow | ≥ 0 ns | – | – | – | pending, not built | – |
-| hold_slow | ≥ 0 ns | – | – | – | pending, not built | – |
-| setup_fast | ≥ 0 ns | – | – | – | pending, not built | – |
-| hold_fast | ≥ 0 ns | – | – | – | pending, not built | – |
-| idd_pd_stretch | ≤ 10 nA | – | – | 1.011 | met (stretch) | schematic |
-| drift_temp_stretch | ≥ -6 and ≤ 6 % | -3.557 to 4.063 | -3.441 to 3.786 | -3.681 to 4.29 | met (stretch) | schematic |
-| wake_ramp_early | ≤ 0 | – | 0 | 0 | met | schematic |
-| wake_first_edge_early | ≥ 4 | 4 | 4 | 4 | met | schematic |
-| wake_first_edge_late | ≤ 4 | 4 | 4 | 4 | met | schematic |
-| wake_disable_at_edge | ≥ 40 % | 49.76 | 49.14 | 48.69 | met | schematic |
-| wake_off_edges | ≤ 0 | 0 | 0 | 0 | met | schematic |
-| wake_off_current | ≤ 50 nA | 0.7285 | 0.5277 | 1.315 | met | schematic |
-| clkr_rise | ≤ 5 ns | 0.65 | 0.9 | 0.56 | met | schematic |
-| clkr_fall | ≤ 5 ns | 0.38 | 0.4 | 0.57 | met | schematic |
-| ptat_tail_headroom | ≥ 100 mV | 748.2 | 391.1 | 1161 | met | schematic |
+RESULTS_TABLE
 
-## 3. Ports
+The drawn core has its own configuration, `signoff/sevclk_core.toml`, whose figures are below.
+
+CORE_TABLE
+
+## 3. Block currents
+
+The `blocks` bench runs the whole circuit at code 8 and reads each block's supply current;
+its rows hold the budgets of the architecture. Figures are from the same CI run, at tt.
+
+BLOCK_TABLE
+
+## 4. Ports
 
 The top level `ip/sevclk.spice` has the ports below.
 
@@ -91,34 +70,38 @@ The top level `ip/sevclk.spice` has the ports below.
 | T3..T0 | input | trim code, Itune = (26 + code) Iu, code 8 trimmed at typical |
 | CLK | output | gated clock, low while disabled |
 
-## 4. Blocks and files
+## 5. Blocks and files
 
 Each analog block is a hand-written SPICE subcircuit in `ip/`, and the top level is wiring
-only. The wake-up gate is SystemVerilog, placed and routed in sky130_fd_sc_hd cells by the
-stock OpenROAD flow, and its SPICE netlist is written from the routed database (section 9).
+only. The core is also drawn, by `layout/sevclk_core.tcl` in Magic from the kit's device
+generators. The wake-up gate is SystemVerilog, placed and routed in sky130_fd_sc_hd cells
+by the stock OpenROAD flow, and its SPICE netlist is written from the routed database.
 
 | block | file | function |
 |---|---|---|
-| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up, RDY, ENAB, VREF |
-| trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (52 + 3 code) Iu for the comparator, start boost |
-| relaxation core | `ip/sevclk_core.spice` | steered charge and discharge switches, Ct (four cap_mim_m3_1 plates, about 4.9 pF), NMOS pair into the p-type four-transistor cell with rH = 2, start flag |
+| PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up with a switched brake, RDY detector, ENAB, VREF |
+| trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (11 + code) Iu for the comparator, start boost |
+| relaxation core | `ip/sevclk_core.spice`, `layout/sevclk_core.tcl` | steered charge and discharge switches, Ct of nine 19.5 um cap_mim_m3_1 plates, common-centroid NMOS pair into the p-type four-transistor cell with rH = 2, start flag |
 | output stage | `ip/sevclk_out.spice` | poly-degenerated input inverter, two NMOS-starved stages, one unstarved inverter |
-| wake-up gate | `rtl/sevclk_wake.sv` | two-flop synchroniser and count on CLKR, latch gate transparent while CLKR is low |
+| wake-up gate | `rtl/sevclk_wake.sv`, `flow/` | two-flop synchroniser and count on CLKR, latch gate transparent while CLKR is low |
+| real-number model | `model/sevclk_model.sv`, `model/params/` | period law of the oscillator with fitted parameters at each corner |
 | top | `ip/sevclk.spice` | wiring and estimated wire loads |
 
-The benches are plain ngspice decks in `benches/`, and `scripts/` holds the waveform
-measurements of the wake and trim benches and the reading of the flow's reports. `flow/`
-holds the wake gate's flow settings, constraints and OpenROAD scripts.
+The benches are plain ngspice decks and Tcl command benches in `benches/`. `scripts/` holds
+the waveform measurements of the wake and trim benches, the reading of the flow's reports
+and the results table above. `crossings/` holds the configuration of the crossing runs, and
+`doc/` the datasheet, the design review, the failure notes and the plots.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The IP is judged by `signoff`, the sign-off command installed on the design machines; the
 project needs it and does not replace any of its checks. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 `signoff/pending`, which CI prints. `signoff/sevclk.toml` includes the locked rows of the
-specification and adds the project's own rows.
+specification and adds the project's own rows; `signoff/sevclk_core.toml` judges the drawn
+core (DRC, LVS and the trimmed frequency on its extracted netlist).
 
-## 6. Use
+## 7. Use
 
 On a fresh machine, these two commands do all the set-up (packages, build) and then:
 
@@ -127,129 +110,29 @@ On a fresh machine, these two commands do all the set-up (packages, build) and t
 | `bash .ci/run sim` | runs the main job: the whole circuit at typical, printing frequency and current |
 | `bash .ci/run` | builds, runs `signoff run` on every configuration, and runs the project's own tests |
 
-On a machine that is set up, `make sim` and `make test` do the same.
+On a machine that is set up, `make sim` and `make test` do the same. Two longer runs stay
+outside CI:
 
-## 7. Run time
+| command | does |
+|---|---|
+| `make mismatch` | the `osc` bench at typical with 200 mismatch samples (SAMPLES, JOBS), and its spread |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
+| `make records` | frequency against code, temperature and supply from the model, and its plots |
 
-The CI run of this revision took 1385 s on 8 cores. The table
-lists the wall time of each bench's longest single run in that CI run, which `.ci/run`
-prints from the run folders.
+LONG_RUNS
 
-| bench | runs | longest run (s) |
-|---|---|---|
-| osc | 36 | 101 |
-| trim | 3 | 868 |
-| drift | 18 | 102 |
-| pd | 1 | 1 |
-| wake | 3 | 126 |
-| wake_ramp | 2 | 119 |
-| ptat_loop | 3 | 1 |
-| ptat_start | 3 | 16 |
+## 8. Run time
 
-The trim bench sets the run time: one transient holds each of the 16 codes for 90 us after a
-100 us settle.
+RUN_TIME
 
-## 8. Known limits of this revision
+## 9. Known limits of this revision
 
-- The trim step (3.04 to 3.11 %) and the range above code 8 (19.4 to 20.0 %) miss their
-  limits by a few percent of themselves. The comparator delay goes as ITAIL^-0.57 over the
-  codes and the window shrinks as ITAIL grows, so the frequency is slightly concave in the
-  code (see `doc/failures.rst`, section 1.7).
-- With the IP's full load of 160 unit gates on VBP, the PTAT core at the fast corner is
-  still 20.05 % above design 50 us after EN, just outside the start band, and its phase
-  margin there is 59.7 degrees (see `doc/failures.rst`, section 2.2).
-- Ct is about 4.9 pF rather than 10 pF. The four-transistor cell, sized for the mismatch row,
-  gives a comparator delay of 1.2 us, so 4 td is nearly half of the 10 us period.
-- The real-number model, the logic bench and reset test, the drawn core,
-  three of the four planted faults and the datasheet are not built yet.
-
-
-## 9. Real-number model and wake gate testbench
-
-`model/sevclk_model.sv` is a real-number model of the oscillator for Icarus Verilog
-(`-g2012`). It gives the period from T = 2 Ct ΔVH / Itune + 4 td, recomputed at every half
-period from the present VDD, TEMP and trim code, raises RDY t_ready after EN and starts CLKR
-t_first after EN. Its parameters come from a text file that is named by the PARAMS parameter
-and listed at the top of the model. A missing, unknown or unparsed entry stops the run.
-Until parameter files fitted from block runs exist, the testbench uses the hand-written
-typical set `tests/cases/model_typical.params` (code 8 at 100.4 kHz, t_wake 53.8 us).
-
-The `logic` bench of `signoff/sevclk.toml` runs `benches/logic/run.tcl`, which compiles and
-runs the two Icarus benches below around the model and `rtl/sevclk_wake.sv`. It prints no
-figure and exits with status 1 when a compile or a run fails or a check is missing.
-
-| bench | checks | figure |
-|---|---|---|
-| `benches/logic/logic_tb.sv` | release on the fourth CLKR rising edge after EN and RDY, no gated pulse under 40 % of a period for EN falling in a high phase, in a low phase and up to 1 ns either side of a CLKR rising edge, EN pulses of one to three periods from off and while running, RDY late and RDY dropped while running, CLK and ENA low once the gate closes (122 checks) | failures |
-| `benches/logic/reset_tb.sv` | X or Z on CLK, ENA, CLKR and RDY from the reset by RDY through 200 us of a following enable (16 gated edges) and 100 us after it, from 16 seeded random register states and from all registers unknown | reset_x |
-
-The planted fault `tests/faults/wake_count_short.patch` drops the count stage from the
-gate, so CLK is released on the third edge, and must fail `logic_bench`.
-## 9. Wake-up gate layout
-
-The wake-up gate is placed and routed by the stock OpenROAD flow for sky130hd, with the
-settings in `flow/config.mk` and the constraints in `flow/sevclk_wake.sdc`. Yosys reads
-`rtl/sevclk_wake.sv` through its slang front end. The flow repairs timing at two corners,
-each with the kit's own Liberty (slow `ss_100C_1v60`, fast `ff_n40C_1v95`), with a hold
-margin of 0.1 ns and derates of 5 % early and late on cells and nets. CLKR is the only
-clock, at 10 us. EN, RDY and ENA are bounded to 100 ns rather than timed against an edge,
-because no clock at the other end samples them. The die is 45 um square with a 35 um
-core, the least that takes the stock power grid.
-
-The build takes three things from the routed database. Each corner is timed again in its
-own OpenROAD session, with that corner's Liberty alone and the parasitics that the flow
-extracted (`flow/timing.tcl`). The SPICE netlist for the whole-circuit benches is written
-by `write_cdl` against the kit's CDL, after `global_connect` has tied VPWR and VPB to
-VDDD and VGND and VNB to VSS (`flow/netlist.tcl`). Yosys proves the routed netlist equal
-in function to the plain synthesis of `rtl/synth.tcl`, by temporal induction from the
-cleared state (`flow/equiv.tcl`). A failure in any of these stops the build.
-
-The netlist's subcircuit `sevclk_wake` has the ports below, in this order. The supplies
-are the power grid's own pins, with VDD renamed VDDD, so the netlist is used as written.
-
-| position | port | direction |
-|---|---|---|
-| 1 | CLK | output |
-| 2 | CLKR | input |
-| 3 | EN | input |
-| 4 | ENA | output |
-| 5 | RDY | input |
-| 6 | VSS | supply |
-| 7 | VDDD | supply |
-
-The `flow` bench reads the routing metrics and both timing reports, and gives the figures
-below, shown by `signoff sim signoff/sevclk.toml flow --corner tt`.
-
-| figure | slow | fast |
-|---|---|---|
-| routing and antenna violations | 0 | 0 |
-| setup slack | 96.69 ns | 98.91 ns |
-| hold slack | 0.644 ns | 0.163 ns |
-
-At both corners the setup figure is the 100 ns bound on ENA, and the hold figure is the
-check from sync2 to the count. The flow took 143 s on two cores, and `make all` 147 s
-from an empty flow folder.
-
-The routed gate has 26 logic cells and 14 taps against the plain synthesis's 8 cells,
-because the flow adds port buffers, a clock tree and one hold buffer. The transistor
-bench of the gate alone (`benches/wake_gate_dev.sp`) still passes, with the first gated
-edge 0.6 ns after CLKR's fourth rising edge. Its VDDD current while running at typical
-is 24.3 nA against 8.4 nA for the plain netlist, within the gate's 50 nA budget. The
-whole circuit's wake bench at tt (`signoff sim signoff/sevclk.toml wake --corner tt`)
-moves by 2 ns at most, as the table below gives.
-
-| figure | plain netlist | routed netlist |
-|---|---|---|
-| t_first_us, 1.8 V | 51.127 | 51.127 |
-| t_first_us, 1.62 V | 57.251 | 57.253 |
-| pulse_min_pct, 1.8 V | 49.157 | 49.157 |
-| first gated edge after EN and RDY | 4th | 4th |
-
-Known limits of the layout:
-
-- CLKR is given the 5 ns edge that the output stage may have. That is past the kit's
-  1.5 ns transition limit at the two first clock buffers, whose delays are then taken
-  from beyond their Liberty tables. The timing reports list both pins.
-- OpenSTA infers no clock-gating check at the NAND that gates CLK, so a glitch-free CLK
-  is shown by the transistor benches only.
-- The flow extracts one nominal set of parasitics, which the bench uses at both corners.
+- The comparator delay is 1.2 to 1.6 us, 48 to 65 % of the period, against the
+  architecture's budget of 5 %. It is set by the time the idle cell node takes to travel
+  to the loop's turn-on level once the ramp passes the static trip point, and it goes
+  only as the square root of the node capacitance and the tail current. Four ideas were
+  tried at this cause (`doc/failures.rst`, section 1.9), and the row stays open with its
+  figure. For the same reason Ct is 7.1 pF rather than 10 pF.
+- The largest trim step is above 3 % at some corners, because the untracked delay bends
+  the trim law (`doc/failures.rst`, section 1.12).
+- The CI run takes longer than 30 minutes on 8 cores (section 8).
