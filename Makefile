@@ -105,5 +105,32 @@ mismatch: all
 crossings: all
 	set -o pipefail; signoff run crossings/sevclk_crossings.toml 2>&1 | tee build/crossings.log
 
+# --------------------------------------------------------------------------
+# Real-number model: fitted parameters and records
+# --------------------------------------------------------------------------
+MODEL_CORNERS := tt slow fast
+
+# Runs the model bench at each corner and copies its fitted parameter file
+# to model/params; make -j3 runs the corners side by side.
+.PHONY: model-params $(MODEL_CORNERS:%=model-params-%) records
+model-params: $(MODEL_CORNERS:%=model-params-%)
+
+$(MODEL_CORNERS:%=model-params-%): model-params-%: all
+	@mkdir -p build/model model/params
+	signoff sim signoff/sevclk.toml model --corner $* --out build/model/$* > build/model/$*.log 2>&1 \
+	    || { tail -n 20 build/model/$*.log; exit 1; }
+	@test -f build/model/$*/spec/model/$*/sevclk_$*.par \
+	    || { tail -n 20 build/model/$*.log; exit 1; }
+	cp build/model/$*/spec/model/$*/sevclk_$*.par model/params/$*.par
+	@grep -h '^model $*' build/model/$*.log
+
+# Frequency tables under build/records and plots in doc/, from the
+# committed parameter files; needs gnuplot (Debian package gnuplot-nox)
+records: $(MODEL_CORNERS:%=model/params/%.par) scripts/model_records.tcl scripts/model_records.gp \
+         benches/model_tb.sv model/sevclk_model.sv
+	@command -v gnuplot > /dev/null || { echo "gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	tclsh scripts/model_records.tcl model/params build/records
+	gnuplot -e "records='build/records'; doc='doc'" scripts/model_records.gp
+
 clean:
 	rm -rf build

@@ -333,6 +333,33 @@ fix. Entries are grouped by block.
    first stop condition was already true in the high phase. The bench now
    waits for CLKR low before it waits for the rising edge.
 
+5.3 Bank currents from an unsettled operating point
+   The model bench first read the bank currents from a ``.op`` of the PTAT
+   core and bank. Gmin and source stepping failed, ngspice fell back to a
+   transient operating point without saying so in the figures, and the
+   charge current came out between 37 and 240 nA for one circuit. Each
+   point is now a transient from EN low, read 60 us after ENA rises, and
+   the run fails unless the current agrees with its value 10 us earlier.
+
+5.4 Window fixture started below ground
+   With the fixture's Ct started at the wrong level (a VREF read as zero),
+   its input sat below VSS, the open VREF switch of the fixture conducted
+   from its source side, and the blocks ran 2.8 % fast before the fixture
+   was ever switched on. The fixture's Ct now starts 30 mV below the VREF
+   of the bias run at the same temperature.
+
+5.5 Period law on the fixture's window and delay
+   At typical the fixture gives a window of 46.6 mV and a delay of 1.24 us
+   on the blocks' own bias, and the period law with these figures,
+   2 Ct dVH / Itune + 4 td, gives about 6 % more than the blocks' own
+   frequency. The fixture's delay is taken from the crossing of the static
+   threshold to the VO edge, but the ramp turns only once VO has moved the
+   switches, so the overshoot lasts longer than td. Its window also moves
+   by several millivolts with the time step, because the fixture trips on
+   a ramp of its own. The model's delay is therefore the part of each
+   block period that the ramp term leaves, and the fixture's delay is
+   printed beside it.
+
 6. Layout
 =========
 
