@@ -121,7 +121,8 @@ $(MODEL_CORNERS:%=model-params-%): model-params-%: all
 	    || { tail -n 20 build/model/$*.log; exit 1; }
 	@test -f build/model/$*/spec/model/$*/sevclk_$*.par \
 	    || { tail -n 20 build/model/$*.log; exit 1; }
-	cp build/model/$*/spec/model/$*/sevclk_$*.par model/params/$*.par
+	{ echo "# Copied by make model-params-$* from build/model/$*/spec/model/$*."; \
+	  cat build/model/$*/spec/model/$*/sevclk_$*.par; } > model/params/$*.par
 	@grep -h '^model $*' build/model/$*.log
 
 # Frequency tables under build/records and plots in doc/, from the

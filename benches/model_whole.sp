@@ -44,6 +44,9 @@ let vh = 0.5*@vdda[dc]
 stop when time > 80u
 tran 20n 400u
 delete all
+stop when v(clk) < $&vh
+resume
+delete all
 let edges = 0
 while edges < 5
   stop when v(clk) > $&vh
