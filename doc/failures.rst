@@ -318,7 +318,15 @@ fix. Entries are grouped by block.
 4.4 Yosys port order
    The converter first wrote the wake gate's ports in Yosys's order, which
    did not match the top level's positional instance. The port order is now
-   a required argument of the converter, and the build passes it.
+   a required argument of the converter, and the build passes it. The
+   converter has since given way to the netlist that OpenROAD writes from
+   the routed database, whose port order the build checks.
+
+4.5 Core too small for the stock power grid
+   The first flow runs sized the core from a utilisation figure and stopped
+   in the power grid step (PDN-0185), because the gate's 150 um2 of cells
+   gave a core narrower than the stock grid's met4 and met5 strap offset and
+   width. The flow now sets a 45 um die with a 35 um core.
 
 5. Benches
 ==========
@@ -333,7 +341,33 @@ fix. Entries are grouped by block.
    first stop condition was already true in the high phase. The bench now
    waits for CLKR low before it waits for the rising edge.
 
-5.3 Bank currents from an unsettled operating point
+5.3 Unknown outputs reported while every output was known
+   The first Icarus testbench of the wake gate tested its outputs with
+   ``$isunknown({clk, ena})`` and counted 22 unknown outputs, each printed
+   with known values. Icarus 13 returns 1 for a concatenation of nets even
+   when every bit is known. Each output is now tested on its own against 0
+   and 1.
+
+5.4 Equal register states from every reset seed
+   The reset test first took each register's state from the low bit of one
+   ``$random`` draw, and all 16 seeds gave the same states for two of the
+   four registers. The first draws and the low bits follow a small seed
+   closely. The states now come from the high bits of the third draw, which
+   give 14 of the 16 states over the 16 seeds.
+
+5.5 Parameter file name not passed to the model
+   A testbench parameter handed on to the model's string parameter PARAMS
+   stopped Icarus 13 at elaboration ("Unable to bind variable"), while a
+   literal string was accepted. The benches pass the file name as a macro
+   (``-DMODEL_PARAMS``), which expands to a literal.
+
+5.6 Gated edge at the instant EN fell counted after it
+   With EN stepped low in the same time step as a CLKR rising edge, the
+   testbench counted the gated edge of that instant as one after EN fell and
+   reported two. The count now leaves out an edge at the instant of the
+   fall.
+
+5.7 Bank currents from an unsettled operating point
    The model bench first read the bank currents from a ``.op`` of the PTAT
    core and bank. Gmin and source stepping failed, ngspice fell back to a
    transient operating point without saying so in the figures, and the
@@ -341,14 +375,14 @@ fix. Entries are grouped by block.
    point is now a transient from EN low, read 60 us after ENA rises, and
    the run fails unless the current agrees with its value 10 us earlier.
 
-5.4 Window fixture started below ground
+5.8 Window fixture started below ground
    With the fixture's Ct started at the wrong level (a VREF read as zero),
    its input sat below VSS, the open VREF switch of the fixture conducted
    from its source side, and the blocks ran 2.8 % fast before the fixture
    was ever switched on. The fixture's Ct now starts 30 mV below the VREF
    of the bias run at the same temperature.
 
-5.5 Period law on the fixture's window and delay
+5.9 Period law on the fixture's window and delay
    At typical the fixture gives a window of 46.6 mV and a delay of 1.24 us
    on the blocks' own bias, and the period law with these figures,
    2 Ct dVH / Itune + 4 td, gives about 6 % more than the blocks' own
