@@ -11,7 +11,7 @@ proc fail {message} {
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS
-              SIGNOFF_VDD SIGNOFF_TEMP} {
+              SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set; the bench runs under signoff"
     }
@@ -20,7 +20,7 @@ set dir     $env(SIGNOFF_DIR)
 set corner  $env(SIGNOFF_CORNER)
 set vdd     $env(SIGNOFF_VDD)
 set temp    $env(SIGNOFF_TEMP)
-set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdk     $env(PDK_ROOT)
 
 # the temperatures and supplies of the fit; the corner's point is among them
 set temps {0 27 70}
@@ -186,7 +186,10 @@ if {![regexp -line {^f_model_khz = (\S+)$} $output -> f_model] || ![model_fit::i
 # --------------------------------------------------------------------------
 # Whole circuit on transistors
 # --------------------------------------------------------------------------
-set log [run_deck whole model_whole.sp {}]
+if {[catch {model_fit::bias_at $bias $temp $vdd 8} row]} {
+    fail $row
+}
+set log [run_deck whole model_whole.sp [list T_START [expr {max(40, [dict get $row t_read_us] - 10)}]]]
 set f_transistor [dict get [deck_figures $log f_khz] f_khz]
 
 if {[catch {model_fit::error_pct $f_model $f_transistor} error_pct]} {

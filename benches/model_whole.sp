@@ -40,8 +40,8 @@ set num_threads=1
 save v(clk)
 let vh = 0.5*@vdda[dc]
 
-* four periods of CLK from 80 us
-stop when time > 80u
+* four periods of CLK once the bias has settled
+stop when time > @T_START@u
 tran 20n 400u
 delete all
 stop when v(clk) < $&vh
@@ -60,10 +60,10 @@ end
 
 let tc1 = 1e30
 let tc2 = 1e30
-meas tran tc1 when v(clk)=vh rise=1 from=80u
-meas tran tc2 when v(clk)=vh rise=5 from=80u
+meas tran tc1 when v(clk)=vh rise=1 from=@T_START@u
+meas tran tc2 when v(clk)=vh rise=5 from=@T_START@u
 if tc1 >= 1e30 or tc2 >= 1e30
-  echo "ERROR: fewer than five CLK rising edges after 80 us"
+  echo "ERROR: fewer than five CLK rising edges after @T_START@ us"
   quit 1
 end
 let f_khz = 4/(tc2 - tc1)/1e3

@@ -204,7 +204,7 @@ test ct-missing {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test ct-no-subckt {a netlist without the core fails} -body {
-    model_fit::netlist_ct [file join $cases no_subckt.spice] sevclk_core ct
+    model_fit::netlist_ct [file join $cases model_ct_no_core.spice] sevclk_core ct
 } -returnCodes error -match glob -result {*no subcircuit sevclk_core*}
 
 test ct-garbled {a plate without a usable size fails} -body {

@@ -253,3 +253,77 @@ Known limits of the layout:
 - OpenSTA infers no clock-gating check at the NAND that gates CLK, so a glitch-free CLK
   is shown by the transistor benches only.
 - The flow extracts one nominal set of parasitics, which the bench uses at both corners.
+
+## 10. Model parameters and records
+
+The model's parameters for each corner are fitted by the `model` bench of
+`signoff/sevclk.toml` from block simulations at that corner. The bench (`benches/model.tcl`)
+simulates through the netlists that signoff gives it, with the core extracted from its
+layout. The committed sets are `model/params/tt.par`, `slow.par` and `fast.par`, and
+`make model-params` runs the bench at the three corners and copies them out (`make -j3`
+runs the corners side by side).
+
+Each corner's run makes the simulations below, one after the other on one core.
+
+| deck | what it gives |
+|---|---|
+| `benches/model_cap.sp` | capacitance of one MIM plate of the drawn size at the corner; Ct is the plates on ct plus every extracted capacitor on ct |
+| `benches/model_bias.sp` | charge, discharge and tail currents of the bank held at VREF, code 8 at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V, codes 0 and 15 at the corner's point, each read from a settled transient |
+| `benches/model_block.sp` | PTAT core, trim bank, core and output stage started by ENA, code 8 at 0, 27 and 70 C and the corner's supply: period, duty, RDY and first CLKR times, and the window and delay from the osc bench's fixture |
+| `benches/model_code.sp` | the same blocks at codes 0 and 15 at the corner's point: period |
+| `benches/model_tb.sv` | the fitted model in Icarus at the corner's point and code 8 |
+| `benches/model_whole.sp` | the whole circuit as in the osc bench: CLK frequency over four periods once the bias has settled |
+
+Itune is taken as the harmonic mean of the charge and discharge currents, because the two
+halves of the ramp add. units_fixed and tail_fixed are the fixed parts of the bank and of
+the comparator tail in switched units, from codes 0 and 15. The slopes in temperature and
+supply are least-squares lines over the runs, and every parameter is anchored at the
+corner's own point. The delay is the part of each block period that the ramp term leaves,
+so the model gives the blocks' own period at the corner's point and code 8. The period law
+with the fixture's own delay runs about 6 % fast (`doc/failures.rst`, section 5.9), and
+that delay is printed beside the model's. The judged figure is
+f_err_pct = 100 |f_model − f_transistor| / f_transistor.
+
+The table below gives the bench's figures at each corner, from
+`signoff sim signoff/sevclk.toml model --corner NAME` on this revision. f_model comes from
+the model, f_block from the blocks on the schematic with the core extracted from its
+layout, and f_transistor from the whole circuit on the same netlists. The run times were
+taken on a machine loaded with about 11 other simulations on 8 cores.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Ct (pF) | 7.318 | 8.193 | 6.494 |
+| Iu at the corner's point (nA) | 4.525 | 3.752 | 5.787 |
+| units_fixed | 26.02 | 26.00 | 27.19 |
+| tail_fixed | 11.01 | 11.00 | 11.01 |
+| window, fixture (mV) | 46.57 | 35.38 | 38.04 |
+| td, fixture (ns) | 1241 | 1827 | 1334 |
+| td, model (ns) | 1379 | 1820 | 1387 |
+| worst miss against the block runs (%) | 0.60 | 0.61 | 0.42 |
+| f_block (kHz) | 100.57 | 84.57 | 125.43 |
+| f_model (kHz) | 100.57 | 84.57 | 125.43 |
+| f_transistor (kHz) | 100.29 | 84.56 | 124.77 |
+| f_err_pct (limit 3) | 0.282 | 0.016 | 0.523 |
+| run time (s) | 507 | 562 | 564 |
+
+`make records` runs the model from the committed parameter files and writes tables of the
+frequency against code at each corner's point, against temperature at 1.62, 1.8 and 1.98 V
+and against supply at 27 C under `build/records`, and the plots
+`doc/model_f_code.png`, `doc/model_f_temp.png` and `doc/model_f_supply.png`. It needs
+gnuplot (Debian package `gnuplot-nox`), which CI does not use. Every record comes from the
+model.
+
+The planted fault `tests/faults/charge_bank_units.patch` types the fixed part of the charge
+bank as 36 units instead of 26, and must fail `f_typ`. On a patched copy at tt the model
+bench gave 108.16 kHz from the model and 107.85 kHz from the whole circuit, against
+100.57 and 100.29 kHz without the fault.
+
+Known limits of the model:
+
+- The supply law is that of the bank current alone (iu_kv). The window and delay have no
+  supply term and the blocks are run at the corner's supply only, so the records against
+  supply hold only the bank's share.
+- The temperature laws are straight lines. At each corner the model misses the block
+  runs at the other two temperatures and at codes 0 and 15 by up to 0.61 %.
+- The whole-circuit transient takes most of each corner's run (285 to 343 s of 8.5 to
+  9.4 minutes on a loaded machine), so a corner takes longer than the 6 minutes aimed at.
