@@ -1,0 +1,207 @@
+======================================================
+sevclk: 100 kHz always-on sleep clock, SKY130, 1.2 uA
+======================================================
+
+1. Description
+==============
+
+sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It runs
+while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock on
+CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.16 uA at typical.
+
+The clock is a relaxation oscillator. A ramp on the timing capacitor Ct is compared with
+VREF by a four-transistor hysteresis comparator (an NMOS pair into a p-type cross-coupled
+cell with a load ratio rH = 2), and each decision reverses the current Itune into Ct. The
+comparator's window scales with the thermal voltage of its pair in weak inversion,
+ΔVH = (4/3) n kT/q, and Itune is mirrored from a PTAT current (kT/q) ln 8 / R, so kT/q
+cancels in the first term of the period
+
+.. code-block:: text
+
+   T = 2 Ct ΔVH / Itune + 4 td        Itune = (26 + code) Iu
+
+where td is the comparator delay. A 4-bit code on T3..T0 trims Itune in steps of one unit,
+EN powers the clock up and down, and a wake-up gate releases CLK on the fourth rising edge
+of the raw clock CLKR after EN and the PTAT core's ready flag RDY.
+
+The IP contains the blocks below.
+
+.. code-block:: text
+
+    EN ──► sevclk_wake ──ENA──► every analog block (ENA = EN or gate open)
+              ▲   ▲
+              │   └──RDY── sevclk_ptat (amplifier, 1:8 pnp, R, start-up, RDY, VREF)
+              │                 │ VBP, VREF
+              │                 ▼
+              │           sevclk_trim ──ICHG, IDIS, ITAIL──► sevclk_core ──VO──► sevclk_out
+              │  T3..T0 ─► Itune = (26 + code) Iu           (switches, Ct,       (starved
+              │            ITAIL = (11 + code) Iu            pair + 4T cell)      stages)
+              └──────────────────────────── CLKR ◄────────────────────────────────┘
+    CLK ◄── sevclk_wake (two-flop synchroniser, count, latch gate)
+
+2. Pins
+=======
+
+The top level ``sevclk`` (``ip/sevclk.spice``) has the pins below.
+
+==========  =========  ====================================================================
+pin         direction  function
+==========  =========  ====================================================================
+VDDA        supply     analog supply, 1.62 to 1.98 V
+VDDD        supply     logic supply of the wake-up gate, at the voltage of VDDA
+VSS         supply     ground
+EN          input      enable; high runs the clock, low powers every analog block down
+T3..T0      input      trim code; code 8 is the code trimmed at typical
+CLK         output     gated clock, low while disabled
+==========  =========  ====================================================================
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold over the conditions below.
+
+=====================  ==================  ==================================================
+parameter              range               note
+=====================  ==================  ==================================================
+supply VDDA = VDDD     1.62 to 1.98 V      one supply; VDDD is a separate pin for measurement
+temperature            0 to 70 C
+process                tt, ss, ff          slow corner with high R and C, fast with low R and C
+trim code              0 to 15             static while EN is high
+EN edges               10 ns or slower     driven through 1 kOhm and 200 fF in the benches
+CLK load               two clkbuf_1 gates  and 10 fF of wire
+=====================  ==================  ==================================================
+
+4. Electrical characteristics
+=============================
+
+Every row of the sign-off configuration ``signoff/sevclk.toml`` is given below at each
+corner, with its limit. The figures were written by ``scripts/results_table.tcl`` from the
+``values.csv`` of RUN_NAME. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+and C) and fast (ff, 1.98 V, 70 C, low R and C); a range is the least and greatest figure
+over the row's supply and temperature points, and a dash means that the row does not run at
+that corner. Each whole-circuit figure comes from the core's extracted layout
+(capacitance only) and the schematics of the other blocks, which signoff labels
+``schematic``; ``ptat_pm``, ``ptat_start`` and ``ptat_current`` come from the PTAT
+schematic alone, ``model_err`` compares the model with a transistor run, and the logic and
+flow rows come from Icarus and OpenROAD.
+
+DATASHEET_TABLE
+
+The drawn core is judged by its own configuration, ``signoff/sevclk_core.toml``, with the
+results below.
+
+CORE_TABLE
+
+The rows not met (``td_share`` and ``trim_step``) are explained in section 9.
+
+5. Typical characteristics
+==========================
+
+The curves of frequency against temperature, code and supply come from the real-number
+model with the parameters fitted at each corner (``model/params/``), written by
+``make records``; the model agrees with the transistor circuit within the ``model_err``
+figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the run
+named in section 4, plotted by ``scripts/plot_wake.tcl``.
+
+.. figure:: model_f_temp.png
+
+   Frequency against temperature at code 8, 1.62, 1.8 and 1.98 V (model).
+
+.. figure:: model_f_code.png
+
+   Frequency against trim code at each corner (model).
+
+.. figure:: model_f_supply.png
+
+   Frequency against supply at code 8 (model).
+
+.. figure:: sevclk_wake.png
+
+   Wake-up at tt, 1.8 V, 27 C (transistors, extracted core): EN, RDY, CLKR, CLK and ENA.
+
+6. Power-down and wake-up
+=========================
+
+With EN low the wake-up gate holds ENA low, and every analog block is off: the PTAT core's
+gates are pulled to their rails, the banks' gate lines are parked, Ct is clamped to VSS,
+and CLKR and CLK are low. The supply current is then the ``idd_pd`` figure of section 4.
+
+When EN rises, ENA rises at once. The PTAT core starts from zero current through its DC
+start-up branch and raises RDY once its current passes half its design value. The start
+boost of the trim bank brings Ct into the comparator's window, and CLKR starts. The
+synchroniser and count of the gate are cleared until EN and RDY are both high, and the
+latch gate opens in the low phase before CLKR's fourth rising edge after that, so the first
+gated edge of CLK is that fourth edge (``t_wake`` in section 4).
+
+When EN falls, the first synchroniser stage samples it on the next CLKR rising edge, and
+the latch closes in the following low phase. CLK therefore ends with at most one more full
+pulse and never with a shortened one (``pulse_min``, ``wake_disable_at_edge``). ENA falls
+after the gate has closed, and the analog blocks power down.
+
+7. Trim procedure
+=================
+
+The code is static while the clock runs. Itune is (26 + code) units of the PTAT current, so
+each code step moves the frequency by about 1/34 of its value at code 8, and the comparator
+tail (11 + code units) follows the code. To trim a part:
+
+1. Enable the clock at code 8 and measure the frequency of CLK over at least four periods,
+   from 100 us after EN.
+2. Pick the code whose frequency is nearest 100 kHz, using a step of about 3 % of the
+   frequency at code 8, and measure again.
+3. Correct by one code if the measured frequency is more than half a step from 100 kHz.
+
+The ``f_trimmed`` row of the drawn core's configuration runs this search on the extracted
+core at typical (section 4).
+
+8. Verification of the logic and the model
+==========================================
+
+The wake-up gate (``rtl/sevclk_wake.sv``) is verified in Icarus around the real-number
+model. The ``logic`` bench checks release on exactly the fourth CLKR rising edge after EN
+and RDY, no gated pulse under 40 % of a period for EN falling in a high phase, in a low
+phase and within a nanosecond of a CLKR rising edge, EN pulses of one to three periods,
+RDY late and RDY falling while running, and CLK and ENA low after the gate closes. The
+reset test starts from all-unknown and from seeded random register states and counts any
+X or Z on the outputs. The gate is placed and routed by the kit's stock OpenROAD flow for
+sky130hd at the slow and fast Liberty corners with a 5 % derate, and its SPICE netlist for
+the whole-circuit benches is written from the routed database.
+
+The model (``model/sevclk_model.sv``) gives the period from the equation of section 1
+with Iu(T, VDD), ΔVH(T) and td(code, T) fitted from block simulations at each corner. The
+``model`` bench makes those runs, fits the parameters, runs the model and a transistor
+run of the same corner, and prints their difference (``model_err``).
+
+Four planted faults are run by sign-off on patched copies, and each must fail its row.
+
+==================  =============================================  =====================
+fault               slip                                           caught by
+==================  =============================================  =====================
+ptat_startup_open   PTAT start-up branch left open                 ``ptat_start``
+wake_count_short    count stage dropped from the gate              ``logic_bench``
+charge_bank_units   fixed part of the charge bank typed as 36      ``f_typ``
+                    units instead of 26
+ct_column_open      Ct top-plate bar drawn to the first column     LVS of the drawn core
+                    only
+==================  =============================================  =====================
+
+9. Limits of this revision
+==========================
+
+The comparator delay td is 1.2 to 1.6 us, so 4 td is 48 to 65 % of the period against a
+budget of 5 % (row ``td_share``). The delay is set by the time that the idle node of the
+cell takes to reach the loop's turn-on level once the ramp passes the static trip point,
+and it shrinks only as the square root of the node capacitance and the tail current. For
+the same reason Ct is 7.1 pF rather than 10 pF. The frequency still follows the code and
+the PTAT law, because the tail is a copy of the trimmed bank, but the untracked part of
+the period bends the trim law, and the largest step exceeds 3 % (row ``trim_step``).
+
+10. Not characterised
+=====================
+
+The following are not characterised in this revision: jitter and phase noise (ngspice has
+no periodic noise analysis and its devices are silent in transient), supply rejection
+beyond the supply points of section 4, ageing, the extracted layout of the PTAT core, the
+trim bank and the output stage (simulated from their schematics with estimated wire loads),
+wire resistance in the core (capacitance-only extraction), and temperatures outside 0 to
+70 C.
