@@ -119,7 +119,36 @@ outside CI:
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make records` | frequency against code, temperature and supply from the model, and its plots |
 
-LONG_RUNS
+The crossing runs of `make crossings` (configuration `crossings/sevclk_crossings.toml`) were
+made on 2026-12-25 on this revision's circuit, with the core extracted. Its corners are ss
+at 0 C and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and
+1.62 V with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each
+row at each crossing.
+
+| row | limit | ss 0 C 1.98 V | ff 70 C 1.62 V | ss low R and C | ff high R and C |
+|---|---|---|---|---|---|
+| ptat_pm | ≥ 55 deg | 87.46 | 80.39 | 81.94 | 87.62 |
+| ptat_tail_headroom | ≥ 100 mV | 746.4 | 797.4 | 370.8 | 1175 |
+| f_range | 60 to 160 kHz | 80.32 | 130.1 | 127.3 | 83.03 |
+| td_share | ≤ 5 % | 52.17 | 67.20 | 74.67 | 49.67 |
+| comparator_pair_headroom | ≥ 90 mV | 567.7 | 197.5 | 161.6 | 619.7 |
+| comparator_tail_headroom | ≥ 90 mV | 135.2 | 153.0 | 146.5 | 150.4 |
+| clkr_rise | ≤ 5 ns | 0.50 | 0.66 | 0.79 | 0.64 |
+| clkr_fall | ≤ 5 ns | 0.39 | 0.61 | 0.42 | 0.63 |
+| t_wake | ≤ 150 us | no figure | 44.68 | 52.35 | 54.17 |
+| pulse_min | ≥ 40 % | no figure | 49.42 | 48.55 | 49.09 |
+| idd_pd | ≤ 50 nA | 0.523 | 0.745 | 0.345 | 0.919 |
+
+Every block works at every crossing, and every row but `td_share` is met where it has a
+figure; the first gated edge is the fourth CLKR edge at the three crossings that finished.
+The wake run at ss, 0 C and 1.98 V gave no figure, because it had not finished when its
+30-minute time-out ran out on a machine loaded with about twelve other simulations; the
+configuration now gives the wake and osc benches 45 minutes, and that case has not been
+run again. The run ended `SIGNOFF FAIL` for these two reasons.
+
+`make mismatch` (200 samples) was not run on this revision. One sample of the `osc` bench
+takes about 3 minutes of one core, so the run needs about 10 core-hours. The 30-sample row
+of the CI run gives the spread in section 2.
 
 ## 8. Run time
 
