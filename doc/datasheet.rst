@@ -170,7 +170,29 @@ the whole-circuit benches is written from the routed database.
 The model (``model/sevclk_model.sv``) gives the period from the equation of section 1
 with Iu(T, VDD), ΔVH(T) and td(code, T) fitted from block simulations at each corner. The
 ``model`` bench makes those runs, fits the parameters, runs the model and a transistor
-run of the same corner, and prints their difference (``model_err``).
+run of the same corner, and prints their difference (``model_err``). The delay is fitted
+as the part of each block period that the ramp term leaves, because the window fixture's
+own split of the period moves with the time step. The fitted figures below are from
+``signoff sim signoff/sevclk.toml model --corner NAME`` on this circuit (model against
+the whole circuit with the extracted core); the committed sets are in ``model/params/``.
+
+=========================  =======  =======  =======
+figure                     tt       slow     fast
+=========================  =======  =======  =======
+Ct (pF)                    7.318    8.193    6.494
+Iu at the corner (nA)      4.525    3.752    5.787
+fixed charge units         26.02    26.00    27.19
+fixed tail units           11.01    11.00    11.01
+td, model (ns)             1379     1820     1387
+f, model (kHz)             100.57   84.57    125.43
+f, transistors (kHz)       100.29   84.56    124.77
+model error (%)            0.28     0.016    0.52
+=========================  =======  =======  =======
+
+The model's supply law is that of the bank current alone, so the curve of frequency
+against supply in section 5 holds only the bank's share, and its temperature laws are
+straight lines, which miss the block runs at 0 and 70 C and at codes 0 and 15 by up to
+0.6 %.
 
 Four planted faults are run by sign-off on patched copies, and each must fail its row.
 

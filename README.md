@@ -164,4 +164,14 @@ RUN_TIME
   figure. For the same reason Ct is 7.1 pF rather than 10 pF.
 - The largest trim step is above 3 % at some corners, because the untracked delay bends
   the trim law (`doc/failures.rst`, section 1.12).
-- The CI run takes longer than 30 minutes on 8 cores (section 8).
+- The CI run takes longer than its 30 minutes on 8 cores (section 8). Every deck needs
+  `trtol=1 chgtol=1e-18` for the kit's flip-flops (`doc/failures.rst`, sections 4.1 and
+  5.10), which triples the time points of the whole-circuit runs, and the routed gate
+  netlist, with its port buffers and clock tree, doubled the time of each whole-circuit
+  transient against the plain synthesis. The 16-code trim transient sets the run time.
+- The split of the period into window and delay in the `osc` bench moves with the time
+  step (at tt, 33.5 mV and 1.63 us at the bench's 20 ns step, 46.6 mV and 1.24 us at
+  50 ns), so the `td_share` figure is known to about a quarter of itself. The model fits
+  its delay from the block periods instead (`doc/failures.rst`, section 5.9).
+- The logic bench runs the model with a hand-written typical parameter set
+  (`tests/cases/model_typical.params`), not the fitted `model/params/tt.par`.
