@@ -75,22 +75,311 @@ CLK load               two clkbuf_1 gates  and 10 fF of wire
 =============================
 
 Every row of the sign-off configuration ``signoff/sevclk.toml`` is given below at each
-corner, with its limit. The figures were written by ``scripts/results_table.tcl`` from the
-``values.csv`` of RUN_NAME. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+corner, with its limit. The table was written by ``scripts/results_table.tcl`` from the sign-off
+figures of the runs named below it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
 and C) and fast (ff, 1.98 V, 70 C, low R and C); a range is the least and greatest figure
 over the row's supply and temperature points, and a dash means that the row does not run at
-that corner. Each whole-circuit figure comes from the core's extracted layout
-(capacitance only) and the schematics of the other blocks, which signoff labels
-``schematic``; ``ptat_pm``, ``ptat_start`` and ``ptat_current`` come from the PTAT
-schematic alone, ``model_err`` compares the model with a transistor run, and the logic and
-flow rows come from Icarus and OpenROAD.
+that corner. In the last column, ``core extracted`` marks a whole-circuit figure,
+taken with the core's extracted layout (capacitance only) and the schematics of the other
+blocks; the PTAT rows come from the PTAT schematic alone, ``model_err`` compares the model
+with a transistor run, and the logic and flow rows come from Icarus and OpenROAD.
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14 14 12
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - from
+   * - f_trimmed
+     - 98 to 102 kHz
+     - 100.3
+     - –
+     - –
+     - core extracted
+   * - f_drift
+     - -12 to 12 %
+     - -4.861 to 5
+     - -4.723 to 4.747
+     - -5.049 to 5.613
+     - core extracted
+   * - idd_run
+     - ≤ 2.0 uA
+     - 1.16
+     - –
+     - –
+     - core extracted
+   * - idd_pd
+     - ≤ 50 nA
+     - –
+     - –
+     - 0.9195
+     - core extracted
+   * - t_wake
+     - ≤ 150 us
+     - 51.13
+     - 70.69
+     - 38.9
+     - core extracted
+   * - pulse_min
+     - ≥ 40 %
+     - 49.16
+     - 48.7
+     - 49.55
+     - core extracted
+   * - ptat_pm
+     - ≥ 55 deg
+     - 84.63
+     - 87.63
+     - 80.2
+     - schematic
+   * - ptat_start
+     - ≥ 1 
+     - 1
+     - 1
+     - 1
+     - schematic
+   * - f_sigma
+     - ≤ 0.05 
+     - 0.03716
+     - –
+     - –
+     - core extracted
+   * - trim_step
+     - ≤ 3 %
+     - 3.633
+     - 3.634
+     - 3.592
+     - core extracted
+   * - trim_range_dn
+     - ≥ 20 %
+     - 27.58
+     - 27.56
+     - 27.27
+     - core extracted
+   * - trim_range_up
+     - ≥ 20 %
+     - 22.6
+     - 22.6
+     - 22.36
+     - core extracted
+   * - model_err
+     - ≤ 3 %
+     - 0.282
+     - 0.016
+     - 0.523
+     - model
+   * - f_typ
+     - 98 to 102 kHz
+     - 100.4
+     - –
+     - –
+     - core extracted
+   * - f_corners
+     - 60 to 160 kHz
+     - 100.4
+     - 84.2
+     - 123.3
+     - core extracted
+   * - logic_bench
+     - ≤ 0 
+     - 0
+     - –
+     - –
+     - Icarus
+   * - logic_reset
+     - ≤ 0 
+     - 0
+     - –
+     - –
+     - Icarus
+   * - flow_violations
+     - ≤ 0 
+     - 0
+     - –
+     - –
+     - OpenROAD
+   * - setup_slow
+     - ≥ 0 ns
+     - 96.69
+     - –
+     - –
+     - OpenROAD
+   * - hold_slow
+     - ≥ 0 ns
+     - 0.6438
+     - –
+     - –
+     - OpenROAD
+   * - setup_fast
+     - ≥ 0 ns
+     - 98.91
+     - –
+     - –
+     - OpenROAD
+   * - hold_fast
+     - ≥ 0 ns
+     - 0.1634
+     - –
+     - –
+     - OpenROAD
+   * - idd_pd_stretch
+     - ≤ 10 nA
+     - –
+     - –
+     - 0.9195
+     - stretch
+   * - drift_temp_stretch
+     - -6 to 6 %
+     - -2.408 to 2.494
+     - -2.315 to 2.236
+     - -2.558 to 3.279
+     - stretch
+   * - wake_ramp_early
+     - ≤ 0 
+     - –
+     - 0
+     - 0
+     - core extracted
+   * - wake_first_edge_early
+     - ≥ 4 
+     - 4
+     - 4
+     - 4
+     - core extracted
+   * - wake_first_edge_late
+     - ≤ 4 
+     - 4
+     - 4
+     - 4
+     - core extracted
+   * - wake_disable_at_edge
+     - ≥ 40 %
+     - 49.16
+     - 48.7
+     - 49.55
+     - core extracted
+   * - wake_off_edges
+     - ≤ 0 
+     - 0
+     - 0
+     - 0
+     - core extracted
+   * - wake_off_current
+     - ≤ 50 nA
+     - 0.6837
+     - 0.5006
+     - 1.244
+     - core extracted
+   * - clkr_rise
+     - ≤ 5 ns
+     - 0.67
+     - 0.9
+     - 0.69
+     - core extracted
+   * - clkr_fall
+     - ≤ 5 ns
+     - 0.46
+     - 0.51
+     - 0.6
+     - core extracted
+   * - ptat_start_fast_low_supply
+     - ≥ 1 
+     - –
+     - –
+     - 1
+     - schematic
+   * - ptat_tail_headroom
+     - ≥ 100 mV
+     - 743.8
+     - 386.4
+     - 1157
+     - schematic
+   * - td_share
+     - ≤ 5 %
+     - 65.43
+     - 48.44
+     - 61.09
+     - core extracted
+   * - comparator_pair_headroom
+     - ≥ 90 mV
+     - 375.1
+     - 224.7
+     - 552.5
+     - core extracted
+   * - comparator_tail_headroom
+     - ≥ 90 mV
+     - 143.8
+     - 134.3
+     - 154.3
+     - core extracted
+   * - t_wake_fast_low_supply
+     - ≤ 150 us
+     - –
+     - –
+     - 44.68
+     - core extracted
+   * - ptat_current
+     - ≤ 400 nA
+     - 366.8
+     - –
+     - –
+     - schematic
+   * - trim_current
+     - ≤ 300 nA
+     - 254.6
+     - –
+     - –
+     - core extracted
+   * - core_current
+     - ≤ 600 nA
+     - 513.4
+     - –
+     - –
+     - core extracted
+   * - out_current
+     - ≤ 50 nA
+     - 16.79
+     - –
+     - –
+     - core extracted
+
+The figures come from the runs below, all made on 2026-12-25.
+
+==========================================  ==========================================================
+rows                                        run
+==========================================  ==========================================================
+all rows but those below                    ``.ci/run`` in a clean clone of revision 470170b, core
+                                            extracted, wake gate from plain synthesis
+trim_step, trim_range_dn, trim_range_up,    at tt, the trim run of ``.ci/run`` in a clean clone of
+f_trimmed                                   revision 13a2b67; at slow and fast, ``signoff sim
+                                            signoff/sevclk.toml trim --corner slow`` and ``fast``
+                                            on revision 93b935b
+model_err                                   ``signoff sim signoff/sevclk.toml model --corner NAME``
+                                            on revision 26ee2c9
+logic_bench, logic_reset, flow rows         ``signoff sim signoff/sevclk.toml logic`` and ``flow`` on
+                                            revision 93b935b
+==========================================  ==========================================================
+
+The CI run of revision 13a2b67, with the routed gate, gave the osc figures at tt, the wake figures
+and the drift figures at every corner within 0.01 percentage points (``f_drift``) and
+0.05 % (the others) of this table, except ``idd_run``, which the routed
+gate's buffers raise to 1.176 uA.
 
 The drawn core is judged by its own configuration, ``signoff/sevclk_core.toml``, with the
 results below.
 
-CORE_TABLE
+==========  ===============  ==========  ===============
+item        limit            tt          from
+==========  ===============  ==========  ===============
+DRC         0 errors         0           layout
+LVS         match            match       layout
+f_trimmed   98 to 102 kHz    100.288     extracted core
+==========  ===============  ==========  ===============
+
 
 The rows not met (``td_share`` and ``trim_step``) are explained in section 9.
 
@@ -100,8 +389,8 @@ The rows not met (``td_share`` and ``trim_step``) are explained in section 9.
 The curves of frequency against temperature, code and supply come from the real-number
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
-figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the run
-named in section 4, plotted by ``scripts/plot_wake.tcl``.
+figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
+revision 470170b named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -216,7 +505,8 @@ cell takes to reach the loop's turn-on level once the ramp passes the static tri
 and it shrinks only as the square root of the node capacitance and the tail current. For
 the same reason Ct is 7.1 pF rather than 10 pF. The frequency still follows the code and
 the PTAT law, because the tail is a copy of the trimmed bank, but the untracked part of
-the period bends the trim law, and the largest step exceeds 3 % (row ``trim_step``).
+the period (−16 % of it at tt) bends the trim law, and the largest step is 3.59 to 3.63 %
+against 3 % (row ``trim_step``). The range of the trim is met at every corner.
 
 10. Not characterised
 =====================
