@@ -359,9 +359,11 @@ f_trimmed                                   revision 13a2b67; at slow and fast, 
                                             signoff/sevclk.toml trim --corner slow`` and ``fast``
                                             on revision 93b935b
 model_err                                   ``signoff sim signoff/sevclk.toml model --corner NAME``
-                                            on revision 26ee2c9
+                                            on revision 26ee2c9, and the same figures in the CI
+                                            run of revision 13a2b67
 logic_bench, logic_reset, flow rows         ``signoff sim signoff/sevclk.toml logic`` and ``flow`` on
-                                            revision 93b935b
+                                            revision 93b935b, and the same figures in the CI run
+                                            of revision 13a2b67
 ==========================================  ==========================================================
 
 The CI run of revision 13a2b67, with the routed gate, gave the osc figures at tt, the wake figures

@@ -92,8 +92,8 @@ The figures come from these runs, all on 2026-12-25:
 |---|---|---|
 | all rows but those below | `.ci/run` in a clean clone of revision 470170b (`signoff run signoff/sevclk.toml`) | core extracted, wake gate from plain synthesis |
 | f_trimmed, trim_step, trim_range_dn, trim_range_up | at tt, the trim run of `.ci/run` in a clean clone of revision 13a2b67; at slow and fast, `signoff sim signoff/sevclk.toml trim --corner slow` and `fast` on revision 93b935b | core extracted, routed wake gate |
-| model_err | `signoff sim signoff/sevclk.toml model --corner NAME` on revision 26ee2c9 | core extracted, routed wake gate |
-| logic_bench, logic_reset, flow rows | `signoff sim signoff/sevclk.toml logic` and `flow` on revision 93b935b | Icarus, OpenROAD |
+| model_err | `signoff sim signoff/sevclk.toml model --corner NAME` on revision 26ee2c9; the CI run of revision 13a2b67 gave the same figures | core extracted, routed wake gate |
+| logic_bench, logic_reset, flow rows | `signoff sim signoff/sevclk.toml logic` and `flow` on revision 93b935b; the CI run of revision 13a2b67 gave the same figures | Icarus, OpenROAD |
 
 The CI run of revision 13a2b67, with the routed gate, gave the osc figures at tt, the wake figures
 and the drift figures at every corner within 0.01 percentage points (f_drift) and 0.05 %
