@@ -173,7 +173,7 @@ On a fresh machine, these two commands do all the set-up (packages, build) and t
 | `bash .ci/run sim` | runs the main job: the whole circuit at typical, printing frequency and current |
 | `bash .ci/run` | builds, runs `signoff run` on every configuration, and runs the project's own tests |
 
-On a machine that is set up, `make sim` and `make test` do the same. Two longer runs stay
+On a machine that is set up, `make sim` and `make test` do the same. Three longer runs stay
 outside CI:
 
 | command | does |
@@ -183,7 +183,7 @@ outside CI:
 | `make records` | frequency against code, temperature and supply from the model, and its plots |
 
 The crossing runs of `make crossings` (configuration `crossings/sevclk_crossings.toml`) were
-made on 2026-12-25 on this revision's circuit, with the core extracted. Its corners are ss
+made on 2026-12-25 on revision f52f9c6, whose circuit is this one, with the core extracted. Its corners are ss
 at 0 C and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and
 1.62 V with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each
 row at each crossing.
