@@ -154,7 +154,7 @@ namespace eval logic_run {
     }
 
     proc main {argv} {
-        set params tests/cases/model_typical.params
+        set params model/params/tt.par
         set rtl    rtl/sevclk_wake.sv
         foreach {option value} $argv {
             switch -- $option {

@@ -260,5 +260,3 @@ corner, the flow about 2.5 minutes in the build, and the logic bench a few secon
   step (at tt, 33.5 mV and 1.63 us at the bench's 20 ns step, 46.6 mV and 1.24 us at
   50 ns), so the `td_share` figure is known to about a quarter of itself. The model fits
   its delay from the block periods instead (`doc/failures.rst`, section 5.9).
-- The logic bench runs the model with a hand-written typical parameter set
-  (`tests/cases/model_typical.params`), not the fitted `model/params/tt.par`.
