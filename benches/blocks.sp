@@ -2,7 +2,6 @@ sevclk blocks: supply current of each analog block at code 8
 * ==========================================================================
 * blocks.sp                per-block supply current while running
 * ==========================================================================
-.include $ROOT/build/sevclk_wake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * --------------------------------------------------------------------------
@@ -18,9 +17,11 @@ vsout  vdda sup_out  0
 * --------------------------------------------------------------------------
 * Pins
 * --------------------------------------------------------------------------
+* ENA from a pin driver in place of the wake gate, which draws from VDDD
+* and plays no part in the blocks' currents
 ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
-ren  en_drive en 1k
-cen  en 0 200f
+ren  en_drive ena 1k
+cen  ena 0 200f
 
 vt3  t3_drive 0 {vdd}
 rt3  t3_drive t3 1k
@@ -35,7 +36,6 @@ xptat sup_ptat 0 ena enab vbp vref rdy                              sevclk_ptat
 xtrim sup_trim 0 ena enab vbp start t3 t2 t1 t0 ichg idis itail     sevclk_trim
 xcore sup_core 0 ena enab vref ichg idis itail vo start             sevclk_core
 xout  sup_out  0 ena enab vbp vo clkr                               sevclk_out
-xwake clk clkr en ena rdy 0 vddd                                    sevclk_wake
 
 cwvbp   vbp   0 30f
 cwenab  enab  0 20f
@@ -49,9 +49,9 @@ cwvo    vo    0 3f
 cwstart start 0 3f
 cwclkr  clkr  0 10f
 
-xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
-xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
-cload  clk 0 10f
+* CLKR carries the wake gate's two clock buffers that the flow places on it
+xclkr1 clkr 0 0 vddd vddd clkr_regs sky130_fd_sc_hd__clkbuf_4
+xclkr2 clkr 0 0 vddd vddd clkr_net  sky130_fd_sc_hd__clkbuf_4
 
 .option method=gear
 

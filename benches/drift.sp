@@ -3,7 +3,6 @@ sevclk drift: frequency at the corner's point against 27 C and 1.8 V
 * drift.sp                 frequency deviation over supply and temperature
 * ==========================================================================
 .include $ROOT/ip/sevclk.spice
-.include $ROOT/build/sevclk_wake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * --------------------------------------------------------------------------
@@ -12,9 +11,11 @@ sevclk drift: frequency at the corner's point against 27 C and 1.8 V
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
-ren  en_drive en 1k
-cen  en 0 200f
+* ENA high from the operating point on: the frequency is the settled one,
+* which the windows below decide, not the start-up
+ven  en_drive 0 {vdd}
+ren  en_drive ena 1k
+cen  ena 0 200f
 
 * code 8
 vt3  t3_drive 0 {vdd}
@@ -23,16 +24,18 @@ rt2  t2 0 1k
 rt1  t1 0 1k
 rt0  t0 0 1k
 
-xdut vdda vddd 0 en t3 t2 t1 t0 clk sevclk
-xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
-xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
-cload  clk 0 10f
+* The clock generator alone: the wake gate passes CLKR unchanged once open
+* and plays no part in the frequency. CLKR carries the gate's two clock
+* buffers that the flow places on it.
+xdut   vdda 0 ena t3 t2 t1 t0 clkr rdy sevclk_clkgen
+xclkr1 clkr 0 0 vddd vddd clkr_regs sky130_fd_sc_hd__clkbuf_4
+xclkr2 clkr 0 0 vddd vddd clkr_net  sky130_fd_sc_hd__clkbuf_4
 
 .option method=gear
 
 .control
 set num_threads=1
-save v(xdut.clkr)
+save v(clkr)
 
 * ----------------------------------------------------------------------
 * Settled frequency of each run
@@ -49,11 +52,18 @@ foreach run 0 1
     alter vdda dc = 1.8
     alter vddd dc = 1.8
     alter vt3 dc = 1.8
-    alter ven pwl = [ 0 0 2u 0 2.01u 1.8 ]
+    alter ven dc = 1.8
   end
   let vh_start = 0.5*@vdda[dc]
-  stop when v(xdut.clkr) > $&vh_start
+  * from the operating point, where CLKR may stand high, to the first rise
+  stop when time > 1u
   tran 20n 400u
+  delete all
+  stop when v(clkr) < $&vh_start
+  resume
+  delete all
+  stop when v(clkr) > $&vh_start
+  resume
 
   let vh = 0.5*@vdda[dc]
   let edges = 1
@@ -67,9 +77,9 @@ foreach run 0 1
       let edge_first = -1
       let edge_middle = -1
       let edge_last = -1
-      meas tran edge_first  when v(xdut.clkr)=vh rise=$&first
-      meas tran edge_middle when v(xdut.clkr)=vh rise=$&middle
-      meas tran edge_last   when v(xdut.clkr)=vh rise=$&edges
+      meas tran edge_first  when v(clkr)=vh rise=$&first
+      meas tran edge_middle when v(clkr)=vh rise=$&middle
+      meas tran edge_last   when v(clkr)=vh rise=$&edges
       if edge_first < 0 or edge_middle < 0 or edge_last < 0
         echo "ERROR: a CLKR edge was not found in run $run"
         quit 1
@@ -82,10 +92,10 @@ foreach run 0 1
         break
       end
     end
-    stop when v(xdut.clkr) < $&vh
+    stop when v(clkr) < $&vh
     resume
     delete all
-    stop when v(xdut.clkr) > $&vh
+    stop when v(clkr) > $&vh
     resume
     let edges = edges + 1
   end

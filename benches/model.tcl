@@ -184,12 +184,9 @@ if {![regexp -line {^f_model_khz = (\S+)$} $output -> f_model] || ![model_fit::i
 }
 
 # --------------------------------------------------------------------------
-# Whole circuit on transistors
+# Clock generator on transistors
 # --------------------------------------------------------------------------
-if {[catch {model_fit::bias_at $bias $temp $vdd 8} row]} {
-    fail $row
-}
-set log [run_deck whole model_whole.sp [list T_START [expr {max(40, [dict get $row t_read_us] - 10)}]]]
+set log [run_deck whole model_whole.sp {}]
 set f_transistor [dict get [deck_figures $log f_khz] f_khz]
 
 if {[catch {model_fit::error_pct $f_model $f_transistor} error_pct]} {

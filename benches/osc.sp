@@ -25,11 +25,6 @@ sevclk osc: gated clock frequency, current, window and comparator delay at code 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* EN from a pin driver: 1 kOhm, 10 ns edges, pad and wire 200 fF
-ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
-ren  en_drive en 1k
-cen  en 0 200f
-
 * code 8
 vt3  t3_drive 0 {vdd}
 vt2  t2_drive 0 0
@@ -39,6 +34,11 @@ rt3  t3_drive t3 1k
 rt2  t2_drive t2 1k
 rt1  t1_drive t1 1k
 rt0  t0_drive t0 1k
+
+* EN from a pin driver: 1 kOhm, 10 ns edges, pad and wire 200 fF
+ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
+ren  en_drive en 1k
+cen  en 0 200f
 
 xdut vdda vddd 0 en t3 t2 t1 t0 clk sevclk
 
@@ -55,9 +55,9 @@ cload  clk 0 10f
 * has its own supply to keep its current out of idd_ua.
 vfix   vdd_fix 0 {vdd}
 xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-xftail fix_itail xdut.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={tail_units} m={tail_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfchg  fix_csrc  xdut.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfdis  fix_dsnk  xdut.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xftail fix_itail xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={tail_units} m={tail_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfchg  fix_csrc  xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfdis  fix_dsnk  xdut.xgen.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF moves with the DUT's own ramp and is loaded by any gate, so the
 * fixture is switched onto it and ramped only after the DUT's figures have
@@ -68,10 +68,14 @@ rfon   fix_on_drive  fix_on  1k
 rfoff  fix_off_drive fix_off 1k
 cfon   fix_on  0 20f
 cfoff  fix_off 0 20f
-xfsref fix_vref fix_on  xdut.vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfsref fix_vref fix_on  xdut.xgen.vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfschg fix_ichg fix_off fix_csrc vdd_fix sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ic v(xfix.ct)=0.45
+
+* The kit's flip-flops in the wake gate capture on the wrong CLKR edge at
+* 20 ns steps with the default truncation and charge tolerances.
+.option trtol=1 chgtol=1e-18
 
 * --------------------------------------------------------------------------
 * Saturation replicas
@@ -93,9 +97,6 @@ xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad=1.16
 
 .control
 set num_threads=1
-save v(clk) v(xdut.clkr) v(xdut.vo) i(vdda) i(vddd) v(xdut.vref)
-save v(xdut.xcore.ct) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.tail)
-save v(xfix.ct) v(fix_vo)
 let vh_start = 0.5*@vdda[dc]
 
 * ----------------------------------------------------------------------
@@ -103,6 +104,9 @@ let vh_start = 0.5*@vdda[dc]
 * ----------------------------------------------------------------------
 let sampled = mc_sample
 if sampled = 0
+  save v(clk) v(xdut.clkr) v(xdut.xgen.vo) i(vdda) i(vddd) v(xdut.xgen.vref)
+  save v(xdut.xgen.xcore.ct) v(xdut.xgen.xcore.d1) v(xdut.xgen.xcore.d2) v(xdut.xgen.xcore.tail)
+  save v(xfix.ct) v(fix_vo)
   stop when time > 80u
   tran 20n 400u
   delete all
@@ -143,8 +147,77 @@ if sampled = 0
     quit 1
   end
 else
-  tran 20n 150u
+
+  * --------------------------------------------------------------------
+  * Sample: settled CLKR frequency
+  * --------------------------------------------------------------------
+  * A sample gives f_khz alone, the steady frequency of its own mismatch,
+  * taken on CLKR: the wake gate passes CLKR unchanged once open and plays
+  * no part in it. EN is high from the operating point, and ENA with it
+  * whatever the gate's flip-flops hold, so the run keeps the default
+  * tolerances. The transient stops at every CLKR rising edge. From the
+  * seventh edge on, the last six periods are split into two windows of
+  * three, and the frequency is the later window's once they agree within
+  * 0.2 %. A sample that has not settled by 300 us fails.
+  option trtol=7 chgtol=1e-14
+  let v_en = @vdda[dc]
+  alter ven pwl = [ 0 $&v_en 1 $&v_en ]
+  save v(xdut.clkr)
+  set tolerance = 0.002
+  set windows = 3
+  stop when time > 1u
+  tran 20n 300u
+  delete all
+  stop when v(xdut.clkr) < $&vh_start
+  resume
+  delete all
+  stop when v(xdut.clkr) > $&vh_start
+  resume
+  let edges = 1
+  let settled = 0
+  while time[length(time) - 1] < 299u
+    delete all
+    if edges > 2*$windows
+      let first = edges - 2*$windows
+      let middle = edges - $windows
+      let edge_first = -1
+      let edge_middle = -1
+      let edge_last = -1
+      meas tran edge_first  when v(xdut.clkr)=vh_start rise=$&first
+      meas tran edge_middle when v(xdut.clkr)=vh_start rise=$&middle
+      meas tran edge_last   when v(xdut.clkr)=vh_start rise=$&edges
+      if edge_first < 0 or edge_middle < 0 or edge_last < 0
+        echo "ERROR: a CLKR edge was not found"
+        quit 1
+      end
+      let f_early = $windows/(edge_middle - edge_first)
+      let f_late  = $windows/(edge_last - edge_middle)
+      if abs(f_late/f_early - 1) < $tolerance
+        let settled = 1
+        break
+      end
+    end
+    stop when v(xdut.clkr) < $&vh_start
+    resume
+    delete all
+    stop when v(xdut.clkr) > $&vh_start
+    resume
+    let edges = edges + 1
+  end
+  if settled = 0
+    echo "ERROR: the sample did not settle within 0.2 % by 300 us"
+    quit 1
+  end
+  let f_khz = f_late/1e3
+  let t_settled_us = edge_last*1e6
+  echo "f_khz = $&f_khz"
+  echo "t_settled_us = $&t_settled_us"
 end
+
+* ------------------------------------------------------------------------
+* Nominal run: the figures of the whole IP
+* ------------------------------------------------------------------------
+if sampled = 0
 
 * measured values, each cleared first because a failed meas keeps its old one
 set measured = ( tc1 tc2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
@@ -155,8 +228,8 @@ foreach name $measured $fixture $tracked $replicas
   let $name = 1e30
 end
 let vh = 0.5*@vdda[dc]
-let u_dut = v(xdut.xcore.ct) - v(xdut.vref)
-let u_fix = v(xfix.ct) - v(xdut.vref)
+let u_dut = v(xdut.xgen.xcore.ct) - v(xdut.xgen.vref)
+let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
 
 * ----------------------------------------------------------------------
 * DUT: frequency, current, ramp and CLKR edges
@@ -165,9 +238,9 @@ meas tran tc1 when v(clk)=vh rise=1 from=80u
 meas tran tc2 when v(clk)=vh rise=5 from=80u
 meas tran ia avg i(vdda) from=tc1 to=tc2
 meas tran id avg i(vddd) from=tc1 to=tc2
-meas tran ct_max max v(xdut.xcore.ct) from=tc1 to=tc2
-meas tran ct_min min v(xdut.xcore.ct) from=tc1 to=tc2
-meas tran vref_mean avg v(xdut.vref) from=tc1 to=tc2
+meas tran ct_max max v(xdut.xgen.xcore.ct) from=tc1 to=tc2
+meas tran ct_min min v(xdut.xgen.xcore.ct) from=tc1 to=tc2
+meas tran vref_mean avg v(xdut.xgen.vref) from=tc1 to=tc2
 
 let t_edge = tc1 + 2u
 let v10 = 0.1*@vdda[dc]
@@ -212,20 +285,20 @@ if sampled = 0
     let u_hi = u_hi_trip - slope_up*td
     let u_lo = u_lo_trip - slope_down*td
     meas tran t_cross_hi when u_dut=u_hi rise=1 from=tc1
-    meas tran vo_up      when v(xdut.vo)=vh rise=1 from=t_cross_hi
+    meas tran vo_up      when v(xdut.xgen.vo)=vh rise=1 from=t_cross_hi
     meas tran t_cross_lo when u_dut=u_lo fall=1 from=vo_up
-    meas tran vo_down    when v(xdut.vo)=vh fall=1 from=t_cross_lo
-    meas tran vo_next    when v(xdut.vo)=vh rise=1 from=vo_down
+    meas tran vo_down    when v(xdut.xgen.vo)=vh fall=1 from=t_cross_lo
+    meas tran vo_next    when v(xdut.xgen.vo)=vh rise=1 from=vo_down
     let td = 0.5*(vo_up - t_cross_hi + vo_down - t_cross_lo)
   end
 
   * pair drains and tail at the trip points
-  meas tran d1_hi   find v(xdut.xcore.d1)   at=t_cross_hi
-  meas tran d2_hi   find v(xdut.xcore.d2)   at=t_cross_hi
-  meas tran tail_hi find v(xdut.xcore.tail) at=t_cross_hi
-  meas tran d1_lo   find v(xdut.xcore.d1)   at=t_cross_lo
-  meas tran d2_lo   find v(xdut.xcore.d2)   at=t_cross_lo
-  meas tran tail_lo find v(xdut.xcore.tail) at=t_cross_lo
+  meas tran d1_hi   find v(xdut.xgen.xcore.d1)   at=t_cross_hi
+  meas tran d2_hi   find v(xdut.xgen.xcore.d2)   at=t_cross_hi
+  meas tran tail_hi find v(xdut.xgen.xcore.tail) at=t_cross_hi
+  meas tran d1_lo   find v(xdut.xgen.xcore.d1)   at=t_cross_lo
+  meas tran d2_lo   find v(xdut.xgen.xcore.d2)   at=t_cross_lo
+  meas tran tail_lo find v(xdut.xgen.xcore.tail) at=t_cross_lo
 
   * vdsat is estimated on the replicas: both pair devices get the larger
   * share's vdsat, and the replicas' sources sit on VSS, so the body effect
@@ -311,6 +384,7 @@ if sampled = 0
     echo "duty_pct = $&duty_pct"
     echo "pair_headroom_mv = $&pair_headroom_mv"
     echo "tail_headroom_mv = $&tail_headroom_mv"
+end
 end
 .endc
 .end

@@ -27,6 +27,9 @@ xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
 cload  clk 0 10f
 
 .option method=gear
+* The kit's flip-flops in the wake gate capture on the wrong CLKR edge at
+* 20 ns steps with the default truncation and charge tolerances.
+.option trtol=1 chgtol=1e-18
 
 .control
 set num_threads=1

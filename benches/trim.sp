@@ -3,7 +3,6 @@ sevclk trim: oscillator frequency at each of the 16 trim codes
 * trim.sp                  settled frequency against trim code
 * ==========================================================================
 .include $ROOT/ip/sevclk.spice
-.include $ROOT/build/sevclk_wake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * --------------------------------------------------------------------------
@@ -12,9 +11,10 @@ sevclk trim: oscillator frequency at each of the 16 trim codes
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
-ren  en_drive en 1k
-cen  en 0 200f
+* ENA high from the operating point on; each code waits until settled
+ven  en_drive 0 {vdd}
+ren  en_drive ena 1k
+cen  ena 0 200f
 
 * the code is stepped by the control block below
 vt3  t3_drive 0 0
@@ -30,16 +30,17 @@ ct2  t2 0 200f
 ct1  t1 0 200f
 ct0  t0 0 200f
 
-xdut vdda vddd 0 en t3 t2 t1 t0 clk sevclk
-xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
-xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
-cload  clk 0 10f
+* The clock generator alone: the wake gate plays no part in the frequency.
+* CLKR carries the gate's two clock buffers that the flow places on it.
+xdut   vdda 0 ena t3 t2 t1 t0 clkr rdy sevclk_clkgen
+xclkr1 clkr 0 0 vddd vddd clkr_regs sky130_fd_sc_hd__clkbuf_4
+xclkr2 clkr 0 0 vddd vddd clkr_net  sky130_fd_sc_hd__clkbuf_4
 
 .option method=gear
 
 .control
 set num_threads=1
-save v(xdut.clkr)
+save v(clkr)
 let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
@@ -56,8 +57,15 @@ set check = 2
 set measured = 3
 set tolerance = 0.001
 set edges_max = 24
-stop when v(xdut.clkr) > $&vh
+* from the operating point, where CLKR may stand high, to the first rise
+stop when time > 1u
 tran 20n 2m
+delete all
+stop when v(clkr) < $&vh
+resume
+delete all
+stop when v(clkr) > $&vh
+resume
 
 foreach code $order
   let bit3 = floor($code/8)
@@ -74,10 +82,10 @@ foreach code $order
   let settled = 0
   while settled = 0
     delete all
-    stop when v(xdut.clkr) < $&vh
+    stop when v(clkr) < $&vh
     resume
     delete all
-    stop when v(xdut.clkr) > $&vh
+    stop when v(clkr) > $&vh
     resume
     if time[length(time) - 1] > 1.999m
       echo "ERROR: the transient ended before code $code settled"
@@ -95,9 +103,9 @@ foreach code $order
       let edge_first = -1
       let edge_middle = -1
       let edge_last = -1
-      meas tran edge_first  when v(xdut.clkr)=vh rise=$&first  from=$&t_change
-      meas tran edge_middle when v(xdut.clkr)=vh rise=$&middle from=$&t_change
-      meas tran edge_last   when v(xdut.clkr)=vh rise=$&edges  from=$&t_change
+      meas tran edge_first  when v(clkr)=vh rise=$&first  from=$&t_change
+      meas tran edge_middle when v(clkr)=vh rise=$&middle from=$&t_change
+      meas tran edge_last   when v(clkr)=vh rise=$&edges  from=$&t_change
       if edge_first < 0 or edge_middle < 0 or edge_last < 0
         echo "ERROR: a CLKR edge of code $code was not found"
         quit 1

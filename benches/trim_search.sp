@@ -1,12 +1,11 @@
 sevclk trim search: frequency at the code nearest 100 kHz from code 8
 * ==========================================================================
-* trim_search.sp           trim search on the whole IP, from code 8
+* trim_search.sp           trim search on the clock generator, from code 8
 * ==========================================================================
 .include $ROOT/ip/sevclk.spice
 .include $ROOT/ip/sevclk_ptat.spice
 .include $ROOT/ip/sevclk_trim.spice
 .include $ROOT/ip/sevclk_out.spice
-.include $ROOT/build/sevclk_wake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * --------------------------------------------------------------------------
@@ -16,8 +15,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
-ren  en_drive en 1k
-cen  en 0 200f
+ren  en_drive ena 1k
+cen  ena 0 200f
 
 * the code is set by the control block below
 vt3  t3_drive 0 0
@@ -33,21 +32,22 @@ ct2  t2 0 200f
 ct1  t1 0 200f
 ct0  t0 0 200f
 
-xdut vdda vddd 0 en t3 t2 t1 t0 clk sevclk
-xload1 clk 0 0 vddd vddd clk_buf1 sky130_fd_sc_hd__clkbuf_1
-xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
-cload  clk 0 10f
+* The clock generator alone: the wake gate plays no part in the frequency.
+* CLKR carries the gate's two clock buffers that the flow places on it.
+xdut   vdda 0 ena t3 t2 t1 t0 clkr rdy sevclk_clkgen
+xclkr1 clkr 0 0 vddd vddd clkr_regs sky130_fd_sc_hd__clkbuf_4
+xclkr2 clkr 0 0 vddd vddd clkr_net  sky130_fd_sc_hd__clkbuf_4
 
 .option method=gear
 
 .control
 set num_threads=1
-save v(xdut.clkr)
+save v(clkr)
 let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
-* Up to three runs. Each starts from EN low and measures three CLKR
+* Up to three runs. Each starts from ENA low and measures three CLKR
 * periods from 95 us; the next code assumes f in proportion to 26 + code.
 * ----------------------------------------------------------------------
 let code = 8
@@ -68,8 +68,8 @@ while run < 3
   * a failed meas keeps its old value, so clear both first and check
   let tk1 = -1
   let tk4 = -1
-  meas tran tk1 when v(xdut.clkr)=vh rise=1 from=95u
-  meas tran tk4 when v(xdut.clkr)=vh rise=4 from=95u
+  meas tran tk1 when v(clkr)=vh rise=1 from=95u
+  meas tran tk4 when v(clkr)=vh rise=4 from=95u
   if tk1 < 0 or tk4 < 0
     echo "ERROR: code $&code has fewer than four CLKR edges after 95 us"
     quit 1

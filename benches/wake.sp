@@ -33,6 +33,9 @@ xload2 clk 0 0 vddd vddd clk_buf2 sky130_fd_sc_hd__clkbuf_1
 cload  clk 0 10f
 
 .option method=gear
+* The kit's flip-flops in the wake gate capture on the wrong CLKR edge at
+* 20 ns steps with the default truncation and charge tolerances.
+.option trtol=1 chgtol=1e-18
 
 .control
 set num_threads=1
@@ -43,13 +46,16 @@ let vh = 0.5*vhigh
 * ----------------------------------------------------------------------
 * Enable 1 from the EN-low operating point, disabled in a high phase
 * ----------------------------------------------------------------------
+* Each enable runs until a few gated pulses have passed: three
+* here, for the period that places the next disable, and two in the
+* others, whose start and cut pulses are what they test.
 stop when time > 2u
 tran 20n 900u
 delete all
 alter ven dc = $&vhigh
 
 let edges = 0
-while edges < 5
+while edges < 3
   stop when v(clk) > $&vh
   resume
   delete all
@@ -79,7 +85,7 @@ delete all
 alter ven dc = $&vhigh
 
 let edges = 0
-while edges < 5
+while edges < 2
   stop when v(clk) > $&vh
   resume
   delete all
@@ -104,7 +110,7 @@ delete all
 alter ven dc = $&vhigh
 
 let edges = 0
-while edges < 5
+while edges < 2
   stop when v(clk) > $&vh
   resume
   delete all

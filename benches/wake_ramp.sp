@@ -31,6 +31,9 @@ cload  clk 0 10f
 .ic v(xdut.xwake.xgate$_dlatch_n_.a_560_47#)=0.8 v(xdut.xwake.xgate$_dlatch_n_.a_715_21#)=0
 
 .option method=gear
+* The kit's flip-flops in the wake gate capture on the wrong CLKR edge at
+* 20 ns steps with the default truncation and charge tolerances.
+.option trtol=1 chgtol=1e-18
 
 .control
 set num_threads=1

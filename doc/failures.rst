@@ -301,8 +301,8 @@ fix. Entries are grouped by block.
    With the default ``trtol`` and ``chgtol`` and steps above about 1 ns, the
    kit's dfrtp_1 captured on the falling CLKR edge, so the count ran a
    period early. The kit cells' SPICE has no junction areas, and their inner
-   nodes move less charge than the default charge tolerance. The sign-off
-   configuration sets ``trtol=1 chgtol=1e-18`` for every deck.
+   nodes move less charge than the default charge tolerance. Every deck
+   that holds the wake gate sets ``trtol=1 chgtol=1e-18`` (section 5.10).
 
 4.2 Latch loop with two stable states
    EN low cleared the whole count while the gate was closed, and with CLKR
@@ -406,6 +406,31 @@ fix. Entries are grouped by block.
    the mismatch samples on CLKR from 40 us instead of CLK from 80 us was
    tried as well, and read 3.6 % low on one sample, because the frequency
    is still rising then. It was not kept.
+
+   Fix: the tolerances belong to the flip-flops, not to the oscillator. One
+   drift run at tt (0 C, 1.62 V, with its 27 C, 1.8 V reference) was run
+   four ways on one unloaded machine: the whole IP with ``trtol=1
+   chgtol=1e-18`` took 207 s, the whole IP at the default tolerances 56 s,
+   the clock generator without the gate at ``trtol=1 chgtol=1e-18`` 49 s,
+   and the clock generator at the defaults 21 s; ``f_dev_pct`` read 0.443,
+   0.434, 0.444 and 0.438 %. The top level is now split into
+   ``sevclk_clkgen`` (the four analog blocks) and the wake gate, and the
+   benches whose rows are the oscillator's frequency alone (``drift``,
+   ``trim``, ``blocks``, the model's transistor run and the core's trim
+   search) run the clock generator at the default tolerances, with CLKR
+   loaded by the gate's two clock buffers. The mismatch samples of ``osc``
+   keep the whole IP, take CLKR with EN high from the operating point and
+   the default tolerances, and wait for two windows that agree within
+   0.2 %. Every deck that holds the gate and reads it sets ``trtol=1
+   chgtol=1e-18`` itself. At tt a sample took about 60 s against about
+   800 s before, and the first three samples read within 0.05 % of the
+   earlier ones; the 16-code trim run took 151 s against 1789 s and more,
+   with the same largest step (3.633 %). A search of the stock flow for a
+   smaller gate netlist was tried too: with the port buffers left out,
+   OpenROAD's clock tree synthesis crashed on the unbuffered clock port;
+   keeping the kit's delay cells out of the flow changed the drift run from
+   264 to 222 s on a shared machine, too little for the change, and was not
+   kept.
 
 6. Layout
 =========

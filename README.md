@@ -148,7 +148,7 @@ by the stock OpenROAD flow, and its SPICE netlist is written from the routed dat
 | output stage | `ip/sevclk_out.spice` | poly-degenerated input inverter, two NMOS-starved stages, one unstarved inverter |
 | wake-up gate | `rtl/sevclk_wake.sv`, `flow/` | two-flop synchroniser and count on CLKR, latch gate transparent while CLKR is low |
 | real-number model | `model/sevclk_model.sv`, `model/params/` | period law of the oscillator with fitted parameters at each corner |
-| top | `ip/sevclk.spice` | wiring and estimated wire loads |
+| top | `ip/sevclk.spice` | `sevclk_clkgen` (the four analog blocks, ENA in, CLKR and RDY out) and `sevclk` (clock generator and wake gate): wiring and estimated wire loads |
 
 The benches are plain ngspice decks and Tcl command benches in `benches/`. `scripts/` holds
 the waveform measurements of the wake and trim benches, the reading of the flow's reports
