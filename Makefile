@@ -101,32 +101,43 @@ sim: all
 # --------------------------------------------------------------------------
 test: all
 	@mkdir -p build/test
-	@rm -f build/test/results
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    start=$$(date +%s); \
-	    if signoff run $$config > build/test/$$name.signoff.log 2>&1; then result=passed; \
-	    else result=failed; fi; \
-	    tail -n 1 build/test/$$name.signoff.log; \
-	    echo "signoff $$name: $$result in $$(( $$(date +%s) - start )) s"; \
-	    echo "$$result signoff-$$name" >> build/test/results; \
-	done
-	@if ngspice -b benches/wake_gate_dev.sp > build/test/wake_gate_dev.log 2>&1 \
-	    && grep -q '^failures = 0$$' build/test/wake_gate_dev.log; then result=passed; else result=failed; fi; \
-	 echo "wake gate on kit cells: $$result"; \
-	 echo "$$result wake_gate_dev" >> build/test/results
-	@for script in $(TCL_TESTS); do \
-	    name=$$(basename $$script .tcl); \
-	    tclsh $$script > build/test/$$name.log 2>&1; code=$$?; \
-	    summary=$$(grep -E 'Total[[:space:]]+[0-9]+' build/test/$$name.log | tail -n 1); \
-	    echo "$$summary"; \
-	    passed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Passed") print $$(i+1)}'); \
-	    failed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Failed") print $$(i+1)}'); \
-	    if [ -z "$$passed" ] || [ -z "$$failed" ]; then passed=0; failed=1; fi; \
-	    if [ $$code -ne 0 ] && [ $$failed -eq 0 ]; then failed=1; fi; \
-	    for i in $$(seq 1 $$passed); do echo "passed $$name" >> build/test/results; done; \
-	    for i in $$(seq 1 $$failed); do echo "failed $$name" >> build/test/results; done; \
-	done
+	@rm -f build/test/results build/test/*.result
+	@# The gate bench and the Tcl tests take one core each, so they run beside
+	@# the sign-off runs; each writes its own result lines, read after all end.
+	@( if ngspice -b benches/wake_gate_dev.sp > build/test/wake_gate_dev.log 2>&1 \
+	      && grep -q '^failures = 0$$' build/test/wake_gate_dev.log; then result=passed; else result=failed; fi; \
+	   echo "$$result wake_gate_dev" > build/test/wake_gate_dev.result ) & \
+	 ( for script in $(TCL_TESTS); do \
+	       name=$$(basename $$script .tcl); \
+	       tclsh $$script > build/test/$$name.log 2>&1; code=$$?; \
+	       summary=$$(grep -E 'Total[[:space:]]+[0-9]+' build/test/$$name.log | tail -n 1); \
+	       passed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Passed") print $$(i+1)}'); \
+	       failed=$$(echo "$$summary" | awk '{for (i = 1; i < NF; i++) if ($$i == "Failed") print $$(i+1)}'); \
+	       if [ -z "$$passed" ] || [ -z "$$failed" ]; then passed=0; failed=1; fi; \
+	       if [ $$code -ne 0 ] && [ $$failed -eq 0 ]; then failed=1; fi; \
+	       echo "$$summary" > build/test/$$name.summary; \
+	       for i in $$(seq 1 $$passed); do echo "passed $$name"; done; \
+	       for i in $$(seq 1 $$failed); do echo "failed $$name"; done; \
+	   done > build/test/tcl.result ) & \
+	 for config in $(CONFIGS); do \
+	     name=$$(basename $$config .toml); \
+	     start=$$(date +%s); \
+	     if signoff run $$config > build/test/$$name.signoff.log 2>&1; then result=passed; \
+	     else result=failed; fi; \
+	     tail -n 1 build/test/$$name.signoff.log; \
+	     echo "signoff $$name: $$result in $$(( $$(date +%s) - start )) s"; \
+	     echo "$$result signoff-$$name" >> build/test/results; \
+	 done; \
+	 wait; \
+	 for script in $(TCL_TESTS); do \
+	     name=$$(basename $$script .tcl); \
+	     if [ -f build/test/$$name.summary ]; then cat build/test/$$name.summary; \
+	     else echo "$$name: no result"; echo "failed $$name" >> build/test/results; fi; \
+	 done; \
+	 cat build/test/tcl.result >> build/test/results 2>/dev/null || echo "failed tcl-tests" >> build/test/results; \
+	 if [ -f build/test/wake_gate_dev.result ]; then cat build/test/wake_gate_dev.result >> build/test/results; \
+	 else echo "failed wake_gate_dev" >> build/test/results; fi; \
+	 echo "wake gate on kit cells: $$(cut -d' ' -f1 build/test/wake_gate_dev.result 2>/dev/null || echo failed)"
 	@passed=$$(grep -c '^passed' build/test/results || true); \
 	 failed=$$(grep -c '^failed' build/test/results || true); \
 	 echo "$$passed passed, $$failed failed"; \

@@ -35,8 +35,10 @@ rt2  t2_drive t2 1k
 rt1  t1_drive t1 1k
 rt0  t0_drive t0 1k
 
-* EN from a pin driver: 1 kOhm, 10 ns edges, pad and wire 200 fF
-ven  en_drive 0 pwl(0 0 2u 0 2.01u {vdd})
+* EN high from the operating point, through a pin driver of 1 kOhm with
+* pad and wire 200 fF: the bench reads the running clock, and the start
+* from EN is the wake bench's. The gate opens on the fourth CLKR edge.
+ven  en_drive 0 {vdd}
 ren  en_drive en 1k
 cen  en 0 200f
 
@@ -100,14 +102,14 @@ set num_threads=1
 let vh_start = 0.5*@vdda[dc]
 
 * ----------------------------------------------------------------------
-* DUT alone until its fifth CLK rising edge after 80 us, then the fixture
+* DUT alone until its fifth CLK rising edge after 40 us, then the fixture
 * ----------------------------------------------------------------------
 let sampled = mc_sample
 if sampled = 0
   save v(clk) v(xdut.clkr) v(xdut.xgen.vo) i(vdda) i(vddd) v(xdut.xgen.vref)
   save v(xdut.xgen.xcore.ct) v(xdut.xgen.xcore.d1) v(xdut.xgen.xcore.d2) v(xdut.xgen.xcore.tail)
   save v(xfix.ct) v(fix_vo)
-  stop when time > 80u
+  stop when time > 40u
   tran 20n 400u
   delete all
   let edges = 0
@@ -156,15 +158,13 @@ else
   * no part in it. EN is high from the operating point, and ENA with it
   * whatever the gate's flip-flops hold, so the run keeps the default
   * tolerances. The transient stops at every CLKR rising edge. From the
-  * seventh edge on, the last six periods are split into two windows of
-  * three, and the frequency is the later window's once they agree within
+  * fifth edge on, the last four periods are split into two windows of
+  * two, and the frequency is the later window's once they agree within
   * 0.2 %. A sample that has not settled by 300 us fails.
   option trtol=7 chgtol=1e-14
-  let v_en = @vdda[dc]
-  alter ven pwl = [ 0 $&v_en 1 $&v_en ]
   save v(xdut.clkr)
   set tolerance = 0.002
-  set windows = 3
+  set windows = 2
   stop when time > 1u
   tran 20n 300u
   delete all
@@ -220,7 +220,7 @@ end
 if sampled = 0
 
 * measured values, each cleared first because a failed meas keeps its old one
-set measured = ( tc1 tc2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
+set measured = ( tc1 tc2 tr1 tr2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
 set fixture = ( fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 )
 set tracked = ( t_cross_hi vo_up t_cross_lo vo_down vo_next d1_hi d2_hi tail_hi d1_lo d2_lo tail_lo )
 set replicas = ( vdsat_pair vdsat_tail )
@@ -234,8 +234,10 @@ let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
 * ----------------------------------------------------------------------
 * DUT: frequency, current, ramp and CLKR edges
 * ----------------------------------------------------------------------
-meas tran tc1 when v(clk)=vh rise=1 from=80u
-meas tran tc2 when v(clk)=vh rise=5 from=80u
+meas tran tc1 when v(clk)=vh rise=1 from=40u
+meas tran tc2 when v(clk)=vh rise=5 from=40u
+meas tran tr1 when v(xdut.clkr)=vh rise=1 from=40u
+meas tran tr2 when v(xdut.clkr)=vh rise=5 from=40u
 meas tran ia avg i(vdda) from=tc1 to=tc2
 meas tran id avg i(vddd) from=tc1 to=tc2
 meas tran ct_max max v(xdut.xgen.xcore.ct) from=tc1 to=tc2
@@ -317,6 +319,13 @@ foreach name $measured
     echo "ERROR: measurement $name failed"
     quit 1
   end
+end
+
+* The gate must be open over the window: CLK carries the same five CLKR
+* rising edges, each within a microsecond
+if abs(tc1 - tr1) > 1u or abs(tc2 - tr2) > 1u
+  echo "ERROR: CLK does not carry the five CLKR edges after 40 us"
+  quit 1
 end
 if sampled = 0
     foreach name $fixture $tracked $replicas

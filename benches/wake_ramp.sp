@@ -38,7 +38,8 @@ cload  clk 0 10f
 .control
 set num_threads=1
 save v(clk) v(xdut.clkr) v(en) v(xdut.rdy) v(vddd)
-tran 20n 300u
+* the fourth CLKR edge after RDY comes by about 130 us at slow
+tran 20n 200u
 set wr_singlescale
 set wr_vecnames
 wrdata wake_ramp.dat v(clk) v(xdut.clkr) v(en) v(xdut.rdy) v(vddd)

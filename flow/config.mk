@@ -23,3 +23,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 export DIE_AREA           = 0 0 45 45
 export CORE_AREA          = 5 5 40 40
 export PLACE_DENSITY      = 0.5
+
+# Cells
+# The kit's delay cells stay out of the gate: at 100 kHz no hold path needs
+# them, and their slow inner nodes lengthen each whole-circuit transient.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
