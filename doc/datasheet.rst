@@ -7,7 +7,7 @@ sevclk: 100 kHz always-on sleep clock, SKY130, 1.2 uA
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It runs
 while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock on
-CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.16 uA at typical.
+CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.18 uA at typical.
 
 The clock is a relaxation oscillator. A ramp on the timing capacitor Ct is compared with
 VREF by a four-transistor hysteresis comparator (an NMOS pair into a p-type cross-coupled
@@ -76,12 +76,12 @@ CLK load               two clkbuf_1 gates  and 10 fF of wire
 
 Every row of the sign-off configuration ``signoff/sevclk.toml`` is given below at each
 corner, with its limit. The table was written by ``scripts/results_table.tcl`` from the sign-off
-figures of the runs named below it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+figures of the CI run named below it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
 and C) and fast (ff, 1.98 V, 70 C, low R and C); a range is the least and greatest figure
 over the row's supply and temperature points, and a dash means that the row does not run at
-that corner. In the last column, ``core extracted`` marks a whole-circuit figure,
-taken with the core's extracted layout (capacitance only) and the schematics of the other
-blocks; the PTAT rows come from the PTAT schematic alone, ``model_err`` compares the model
+that corner. In the last column, ``core extracted`` marks a transistor figure of the whole
+IP or of its clock generator, taken with the core's extracted layout (capacitance only) and
+the schematics of the other blocks; the PTAT rows come from the PTAT schematic alone, ``model_err`` compares the model
 with a transistor run, and the logic and flow rows come from Icarus and OpenROAD.
 
 .. list-table::
@@ -96,19 +96,19 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - from
    * - f_trimmed
      - 98 to 102 kHz
-     - 100.3
+     - 100.2
      - –
      - –
      - core extracted
    * - f_drift
      - -12 to 12 %
-     - -4.861 to 5
-     - -4.723 to 4.747
-     - -5.049 to 5.613
+     - -4.859 to 5.016
+     - -4.721 to 4.736
+     - -5.123 to 5.586
      - core extracted
    * - idd_run
      - ≤ 2.0 uA
-     - 1.16
+     - 1.175
      - –
      - –
      - core extracted
@@ -121,20 +121,20 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
    * - t_wake
      - ≤ 150 us
      - 51.13
-     - 70.69
-     - 38.9
+     - 70.7
+     - 38.91
      - core extracted
    * - pulse_min
      - ≥ 40 %
      - 49.16
-     - 48.7
+     - 48.69
      - 49.55
      - core extracted
    * - ptat_pm
      - ≥ 55 deg
-     - 84.63
-     - 87.63
-     - 80.2
+     - 84.85
+     - 88.09
+     - 82.52
      - schematic
    * - ptat_start
      - ≥ 1 
@@ -144,33 +144,33 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - f_sigma
      - ≤ 0.05 
-     - 0.03716
+     - 0.03723
      - –
      - –
      - core extracted
    * - trim_step
      - ≤ 3 %
      - 3.633
-     - 3.634
-     - 3.592
+     - 3.624
+     - 3.579
      - core extracted
    * - trim_range_dn
      - ≥ 20 %
-     - 27.58
-     - 27.56
-     - 27.27
+     - 27.53
+     - 27.57
+     - 27.26
      - core extracted
    * - trim_range_up
      - ≥ 20 %
-     - 22.6
-     - 22.6
-     - 22.36
+     - 22.62
+     - 22.56
+     - 22.32
      - core extracted
    * - model_err
      - ≤ 3 %
-     - 0.282
-     - 0.016
-     - 0.523
+     - 0.1915
+     - 0.05728
+     - 0.4079
      - model
    * - f_typ
      - 98 to 102 kHz
@@ -181,7 +181,7 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
    * - f_corners
      - 60 to 160 kHz
      - 100.4
-     - 84.2
+     - 84.19
      - 123.3
      - core extracted
    * - logic_bench
@@ -204,25 +204,25 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - OpenROAD
    * - setup_slow
      - ≥ 0 ns
-     - 96.69
+     - 98
      - –
      - –
      - OpenROAD
    * - hold_slow
      - ≥ 0 ns
-     - 0.6438
+     - 0.3785
      - –
      - –
      - OpenROAD
    * - setup_fast
      - ≥ 0 ns
-     - 98.91
+     - 99.26
      - –
      - –
      - OpenROAD
    * - hold_fast
      - ≥ 0 ns
-     - 0.1634
+     - 0.1223
      - –
      - –
      - OpenROAD
@@ -234,10 +234,16 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - stretch
    * - drift_temp_stretch
      - -6 to 6 %
-     - -2.408 to 2.494
-     - -2.315 to 2.236
-     - -2.558 to 3.279
+     - -2.398 to 2.493
+     - -2.302 to 2.22
+     - -2.643 to 3.215
      - stretch
+   * - t_wake_fast_low_supply
+     - ≤ 150 us
+     - –
+     - –
+     - 44.68
+     - core extracted
    * - wake_ramp_early
      - ≤ 0 
      - –
@@ -259,7 +265,7 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
    * - wake_disable_at_edge
      - ≥ 40 %
      - 49.16
-     - 48.7
+     - 48.69
      - 49.55
      - core extracted
    * - wake_off_edges
@@ -270,21 +276,21 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - wake_off_current
      - ≤ 50 nA
-     - 0.6837
+     - 0.6839
      - 0.5006
-     - 1.244
+     - 1.243
      - core extracted
    * - clkr_rise
      - ≤ 5 ns
-     - 0.67
-     - 0.9
-     - 0.69
+     - 0.56
+     - 0.8
+     - 0.58
      - core extracted
    * - clkr_fall
      - ≤ 5 ns
-     - 0.46
-     - 0.51
-     - 0.6
+     - 0.4
+     - 0.47
+     - 0.54
      - core extracted
    * - ptat_start_fast_low_supply
      - ≥ 1 
@@ -300,86 +306,62 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - td_share
      - ≤ 5 %
-     - 65.43
-     - 48.44
-     - 61.09
+     - 54.35
+     - 63.75
+     - 57.92
      - core extracted
    * - comparator_pair_headroom
      - ≥ 90 mV
-     - 375.1
-     - 224.7
-     - 552.5
+     - 388.2
+     - 208.7
+     - 557.3
      - core extracted
    * - comparator_tail_headroom
      - ≥ 90 mV
-     - 143.8
-     - 134.3
-     - 154.3
-     - core extracted
-   * - t_wake_fast_low_supply
-     - ≤ 150 us
-     - –
-     - –
-     - 44.68
+     - 142.8
+     - 134.8
+     - 154.1
      - core extracted
    * - ptat_current
      - ≤ 400 nA
      - 366.8
      - –
      - –
-     - schematic
+     - core extracted
    * - trim_current
      - ≤ 300 nA
-     - 254.6
+     - 254.5
      - –
      - –
      - core extracted
    * - core_current
      - ≤ 600 nA
-     - 513.4
+     - 513.5
      - –
      - –
      - core extracted
    * - out_current
      - ≤ 50 nA
-     - 16.79
+     - 15.56
      - –
      - –
      - core extracted
 
-The figures come from the runs below, all made on 2026-12-25.
-
-==========================================  ==========================================================
-rows                                        run
-==========================================  ==========================================================
-all rows but those below                    ``.ci/run`` in a clean clone of revision 470170b, core
-                                            extracted, wake gate from plain synthesis
-trim_step, trim_range_dn, trim_range_up,    at tt, the trim run of ``.ci/run`` in a clean clone of
-f_trimmed                                   revision 13a2b67; at slow and fast, ``signoff sim
-                                            signoff/sevclk.toml trim --corner slow`` and ``fast``
-                                            on revision 93b935b
-model_err                                   ``signoff sim signoff/sevclk.toml model --corner NAME``
-                                            on revision 26ee2c9, and the same figures in the CI
-                                            run of revision 13a2b67
-logic_bench, logic_reset, flow rows         ``signoff sim signoff/sevclk.toml logic`` and ``flow`` on
-                                            revision 93b935b, and the same figures in the CI run
-                                            of revision 13a2b67
-==========================================  ==========================================================
-
-The CI run of revision 13a2b67, with the routed gate, gave the osc figures at tt, the wake figures
-and the drift figures at every corner within 0.01 percentage points (``f_drift``) and
-0.05 % (the others) of this table, except ``idd_run``, which the routed
-gate's buffers raise to 1.176 uA.
+All figures come from one run: ``.ci/run`` in a clean clone of revision a004dfe with an
+empty HOME, made on 2026-12-25 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
+netlist written by OpenROAD from the routed database). ``core extracted`` marks a
+transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
+the wake gate), which takes the core from its extracted layout.
 
 The drawn core is judged by its own configuration, ``signoff/sevclk_core.toml``, with the
-results below.
+results below from the same CI run.
 
 ==========  ===============  ==========  ===============
 item        limit            tt          from
 ==========  ===============  ==========  ===============
 DRC         0 errors         0           layout
 LVS         match            match       layout
-f_trimmed   98 to 102 kHz    100.288     extracted core
+f_trimmed   98 to 102 kHz    100.274     extracted core
 ==========  ===============  ==========  ===============
 
 
@@ -392,7 +374,7 @@ The curves of frequency against temperature, code and supply come from the real-
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
 figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
-revision 470170b named in section 4, plotted by ``scripts/plot_wake.tcl``.
+revision a004dfe named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -455,17 +437,21 @@ phase and within a nanosecond of a CLKR rising edge, EN pulses of one to three p
 RDY late and RDY falling while running, and CLK and ENA low after the gate closes. The
 reset test starts from all-unknown and from seeded random register states and counts any
 X or Z on the outputs. The gate is placed and routed by the kit's stock OpenROAD flow for
-sky130hd at the slow and fast Liberty corners with a 5 % derate, and its SPICE netlist for
-the whole-circuit benches is written from the routed database.
+sky130hd at the slow and fast Liberty corners with a 5 % derate, keeping the kit's delay
+cells out, and its SPICE netlist for the benches that hold the gate is written from the
+routed database.
 
 The model (``model/sevclk_model.sv``) gives the period from the equation of section 1
 with Iu(T, VDD), ΔVH(T) and td(code, T) fitted from block simulations at each corner. The
 ``model`` bench makes those runs, fits the parameters, runs the model and a transistor
 run of the same corner, and prints their difference (``model_err``). The delay is fitted
 as the part of each block period that the ramp term leaves, because the window fixture's
-own split of the period moves with the time step. The fitted figures below are from
-``signoff sim signoff/sevclk.toml model --corner NAME`` on this circuit (model against
-the whole circuit with the extracted core); the committed sets are in ``model/params/``.
+own split of the period moves with the time step. The transistor run is the clock
+generator with the extracted core at the default tolerances, as the block runs, and its
+frequency is taken from two settled windows. The fitted figures below are from ``make
+model-params`` (``signoff sim signoff/sevclk.toml model --corner NAME``) on revision
+a004dfe, and the CI run of section 4 gave the same figures; the committed sets are in
+``model/params/``.
 
 =========================  =======  =======  =======
 figure                     tt       slow     fast
@@ -473,11 +459,11 @@ figure                     tt       slow     fast
 Ct (pF)                    7.318    8.193    6.494
 Iu at the corner (nA)      4.525    3.752    5.787
 fixed charge units         26.02    26.00    27.19
-fixed tail units           11.01    11.00    11.01
-td, model (ns)             1379     1820     1387
-f, model (kHz)             100.57   84.57    125.43
-f, transistors (kHz)       100.29   84.56    124.77
-model error (%)            0.28     0.016    0.52
+fixed tail units           11.01    11.01    11.01
+td, model (ns)             1379     1816     1389
+f, model (kHz)             100.47   84.54    125.29
+f, transistors (kHz)       100.27   84.50    124.78
+model error (%)            0.19     0.057    0.41
 =========================  =======  =======  =======
 
 The model's supply law is that of the bank current alone, so the curve of frequency
@@ -501,13 +487,14 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.2 to 1.6 us, so 4 td is 48 to 65 % of the period against a
-budget of 5 % (row ``td_share``). The delay is set by the time that the idle node of the
+The comparator delay td is 1.16 to 1.89 us, so 4 td is 54 to 64 % of the period against a
+budget of 5 % (row ``td_share``, CI run of section 4; the fixture that splits the period
+into window and delay moves that figure by about a quarter with its time step and start). The delay is set by the time that the idle node of the
 cell takes to reach the loop's turn-on level once the ramp passes the static trip point,
 and it shrinks only as the square root of the node capacitance and the tail current. For
 the same reason Ct is 7.1 pF rather than 10 pF. The frequency still follows the code and
 the PTAT law, because the tail is a copy of the trimmed bank, but the untracked part of
-the period (−16 % of it at tt) bends the trim law, and the largest step is 3.59 to 3.63 %
+the period (−16.3 % of it at tt) bends the trim law, and the largest step is 3.58 to 3.63 %
 against 3 % (row ``trim_step``). The range of the trim is met at every corner.
 
 10. Not characterised

@@ -365,3 +365,61 @@ done.
 
 The reader did not run the whole circuit, the trim at slow and fast, a
 mismatch run, an hvt cell or layout parasitics.
+
+6. Review of the run-time changes
+=================================
+
+The benches were changed to bring the CI run under its 30 minutes: the
+top level split into ``sevclk_clkgen`` and the wake gate, the oscillator's
+own benches on the clock generator at ngspice's default tolerances, the osc
+bench's nominal runs from the enabled operating point, and a one-enable
+``wake_start`` bench. No circuit changed. This review was made here, against
+the runs named in each row; no reader outside the change took part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The osc deck with the gate at the default tolerances, fast corner,
+       27 C and 1.8 V: the fifth CLK rising edge after 40 us came a period
+       after the fifth CLKR edge, so the open gate dropped a pulse.
+     - Wrong f_typ and f_corners
+     - Every deck that holds the gate keeps ``trtol=1 chgtol=1e-18``; the
+       osc bench fails unless CLK carries the same five CLKR edges, each
+       within 1 us.
+     - ``osc`` at every corner.
+   * - F2
+     - A bench on the clock generator alone loses the gate's load on CLKR
+       and its drive of ENA.
+     - Frequency and current off the whole IP's
+     - CLKR carries the two kit clock buffers that the flow places on it,
+       ENA comes from a pin driver. One drift run at tt, 0 C and 1.62 V read
+       0.443 % on the whole IP and 0.438 % on the clock generator; the trim
+       run at tt gave the same largest step (3.633 %).
+     - ``drift``, ``trim``, ``blocks``.
+   * - F3
+     - Starting from the enabled operating point skips the start, and an
+       operating point that settled wrong would bias the frequency.
+     - Unsettled figures
+     - The start is the ``wake`` and ``wake_start`` benches' own. drift,
+       the mismatch samples and the model's transistor run wait for two
+       windows that agree within 0.2 %; f_typ read 100.413 kHz both from
+       EN low (revision 673ce7d) and from the enabled operating point
+       (revision a004dfe). signoff notes that the operating points of these
+       benches converged only by ngspice's transient fallback, as it did
+       before the change.
+     - ``drift``, ``osc`` samples, ``model``.
+   * - F4
+     - The window fixture's split of the period moved with the start:
+       td_share 65.4, 48.4 and 61.1 % from EN low, 54.4, 63.8 and 57.9 %
+       from the enabled operating point, at tt, slow and fast.
+     - td_share known to about a quarter
+     - None; the row is open by four recorded attempts at its cause, and
+       the model takes its delay from the block periods.
+     - ``osc`` at every corner.

@@ -425,12 +425,30 @@ fix. Entries are grouped by block.
    chgtol=1e-18`` itself. At tt a sample took about 60 s against about
    800 s before, and the first three samples read within 0.05 % of the
    earlier ones; the 16-code trim run took 151 s against 1789 s and more,
-   with the same largest step (3.633 %). A search of the stock flow for a
-   smaller gate netlist was tried too: with the port buffers left out,
-   OpenROAD's clock tree synthesis crashed on the unbuffered clock port;
-   keeping the kit's delay cells out of the flow changed the drift run from
-   264 to 222 s on a shared machine, too little for the change, and was not
-   kept.
+   with the same largest step (3.633 %).
+
+   The CI run of revision 673ce7d with these benches took 2389 s, still over
+   its 30 minutes: the decks that hold the gate (osc's six nominal runs, wake
+   and wake_ramp, 9000 of the 13100 core-seconds of its runs) set the time.
+   The osc deck was then run at fast at the default tolerances with the
+   gate: at 27 C and 1.8 V its fifth CLK edge came a period after the fifth
+   CLKR edge, so the gate dropped a pulse while open, and those decks keep
+   ``trtol=1 chgtol=1e-18``. A node capacitance of 0.1, 1 and 10 fF on every
+   node (``cshunt``) with the default tolerances left 5, 3 and 1 failed
+   checks in ``benches/wake_gate_dev.sp``. What was changed instead: the
+   osc bench's nominal runs start with EN high from the operating point and
+   read the frequency from 40 us rather than 80 us, and check that CLK
+   carries the same five CLKR edges; its mismatch samples take two windows
+   of two periods; the project row of t_wake at fast and 1.62 V reads the
+   first enable alone from the ``wake_start`` bench (the three enables of
+   the wake bench agreed within 0.12 us at each of its four points in that
+   run); wake_ramp ends at 200 us, where the fourth CLKR edge after RDY came
+   by 127 us at slow; the stock flow keeps the kit's delay cells
+   (``clkdlybuf4s*``, ``dlygate*``, ``dlymetal*``) out of the gate, which
+   took one drift run with the whole IP from 264 to 222 s on a shared
+   machine; and ``make test`` runs the gate bench and the Tcl tests beside
+   the sign-off runs. Leaving the port buffers out of the flow instead made
+   OpenROAD's clock tree synthesis crash on the unbuffered clock port.
 
 6. Layout
 =========

@@ -2,7 +2,7 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.16 uA at typical. It is a
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.18 uA at typical. It is a
 relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
 7.1 pF with fringe) is compared with VREF by a four-transistor hysteresis comparator, and
 each decision reverses the charging current Itune. A 4-bit trim (T3..T0) sets Itune, EN
@@ -34,91 +34,92 @@ revision it is about half of the period (section 9).
 ## 2. Results
 
 The table below gives every row of `signoff/sevclk.toml` at each corner, written by
-`scripts/results_table.tcl` from the sign-off figures of the runs named under it. The corners
+`scripts/results_table.tcl` from the sign-off figures of the CI run named under it. The corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R
 and C); a range is the least and greatest figure over the row's supply and temperature
 points at that corner, and a dash means that the row does not run there. In the
-last column, `core extracted` marks a whole-circuit run, which simulates the core from its
+last column, `core extracted` marks a transistor run of the whole IP or of its clock
+generator (`sevclk_clkgen`, the IP without the wake gate), which simulates the core from its
 drawn layout, extracted for capacitance, and every other block from its schematic with
 junction areas and estimated wire loads (signoff's own label for such a run is
 `schematic`). The PTAT rows come from the PTAT schematic alone, `model_err` from the model
-against a transistor run, and the logic and flow rows from Icarus and OpenROAD. The rows from `wake_ramp_early` on are the project's own. Rows that miss are
-listed with their reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+against a transistor run, and the logic and flow rows from Icarus and OpenROAD. The rows from
+`t_wake_fast_low_supply` on are the project's own. Rows that miss are listed with their
+reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| f_trimmed | 98 to 102 kHz | 100.3 | – | – | core extracted |
-| f_drift | -12 to 12 % | -4.861 to 5 | -4.723 to 4.747 | -5.049 to 5.613 | core extracted |
-| idd_run | ≤ 2.0 uA | 1.16 | – | – | core extracted |
+| f_trimmed | 98 to 102 kHz | 100.2 | – | – | core extracted |
+| f_drift | -12 to 12 % | -4.859 to 5.016 | -4.721 to 4.736 | -5.123 to 5.586 | core extracted |
+| idd_run | ≤ 2.0 uA | 1.175 | – | – | core extracted |
 | idd_pd | ≤ 50 nA | – | – | 0.9195 | core extracted |
-| t_wake | ≤ 150 us | 51.13 | 70.69 | 38.9 | core extracted |
-| pulse_min | ≥ 40 % | 49.16 | 48.7 | 49.55 | core extracted |
-| ptat_pm | ≥ 55 deg | 84.63 | 87.63 | 80.2 | schematic |
+| t_wake | ≤ 150 us | 51.13 | 70.7 | 38.91 | core extracted |
+| pulse_min | ≥ 40 % | 49.16 | 48.69 | 49.55 | core extracted |
+| ptat_pm | ≥ 55 deg | 84.85 | 88.09 | 82.52 | schematic |
 | ptat_start | ≥ 1  | 1 | 1 | 1 | schematic |
-| f_sigma | ≤ 0.05  | 0.03716 | – | – | core extracted |
-| trim_step | ≤ 3 % | 3.633 | 3.634 | 3.592 | core extracted |
-| trim_range_dn | ≥ 20 % | 27.58 | 27.56 | 27.27 | core extracted |
-| trim_range_up | ≥ 20 % | 22.6 | 22.6 | 22.36 | core extracted |
-| model_err | ≤ 3 % | 0.282 | 0.016 | 0.523 | model |
+| f_sigma | ≤ 0.05  | 0.03723 | – | – | core extracted |
+| trim_step | ≤ 3 % | 3.633 | 3.624 | 3.579 | core extracted |
+| trim_range_dn | ≥ 20 % | 27.53 | 27.57 | 27.26 | core extracted |
+| trim_range_up | ≥ 20 % | 22.62 | 22.56 | 22.32 | core extracted |
+| model_err | ≤ 3 % | 0.1915 | 0.05728 | 0.4079 | model |
 | f_typ | 98 to 102 kHz | 100.4 | – | – | core extracted |
-| f_corners | 60 to 160 kHz | 100.4 | 84.2 | 123.3 | core extracted |
+| f_corners | 60 to 160 kHz | 100.4 | 84.19 | 123.3 | core extracted |
 | logic_bench | ≤ 0  | 0 | – | – | Icarus |
 | logic_reset | ≤ 0  | 0 | – | – | Icarus |
 | flow_violations | ≤ 0  | 0 | – | – | OpenROAD |
-| setup_slow | ≥ 0 ns | 96.69 | – | – | OpenROAD |
-| hold_slow | ≥ 0 ns | 0.6438 | – | – | OpenROAD |
-| setup_fast | ≥ 0 ns | 98.91 | – | – | OpenROAD |
-| hold_fast | ≥ 0 ns | 0.1634 | – | – | OpenROAD |
+| setup_slow | ≥ 0 ns | 98 | – | – | OpenROAD |
+| hold_slow | ≥ 0 ns | 0.3785 | – | – | OpenROAD |
+| setup_fast | ≥ 0 ns | 99.26 | – | – | OpenROAD |
+| hold_fast | ≥ 0 ns | 0.1223 | – | – | OpenROAD |
 | idd_pd_stretch | ≤ 10 nA | – | – | 0.9195 | stretch |
-| drift_temp_stretch | -6 to 6 % | -2.408 to 2.494 | -2.315 to 2.236 | -2.558 to 3.279 | stretch |
+| drift_temp_stretch | -6 to 6 % | -2.398 to 2.493 | -2.302 to 2.22 | -2.643 to 3.215 | stretch |
+| t_wake_fast_low_supply | ≤ 150 us | – | – | 44.68 | core extracted |
 | wake_ramp_early | ≤ 0  | – | 0 | 0 | core extracted |
 | wake_first_edge_early | ≥ 4  | 4 | 4 | 4 | core extracted |
 | wake_first_edge_late | ≤ 4  | 4 | 4 | 4 | core extracted |
-| wake_disable_at_edge | ≥ 40 % | 49.16 | 48.7 | 49.55 | core extracted |
+| wake_disable_at_edge | ≥ 40 % | 49.16 | 48.69 | 49.55 | core extracted |
 | wake_off_edges | ≤ 0  | 0 | 0 | 0 | core extracted |
-| wake_off_current | ≤ 50 nA | 0.6837 | 0.5006 | 1.244 | core extracted |
-| clkr_rise | ≤ 5 ns | 0.67 | 0.9 | 0.69 | core extracted |
-| clkr_fall | ≤ 5 ns | 0.46 | 0.51 | 0.6 | core extracted |
+| wake_off_current | ≤ 50 nA | 0.6839 | 0.5006 | 1.243 | core extracted |
+| clkr_rise | ≤ 5 ns | 0.56 | 0.8 | 0.58 | core extracted |
+| clkr_fall | ≤ 5 ns | 0.4 | 0.47 | 0.54 | core extracted |
 | ptat_start_fast_low_supply | ≥ 1  | – | – | 1 | schematic |
 | ptat_tail_headroom | ≥ 100 mV | 743.8 | 386.4 | 1157 | schematic |
-| td_share | ≤ 5 % | 65.43 | 48.44 | 61.09 | core extracted |
-| comparator_pair_headroom | ≥ 90 mV | 375.1 | 224.7 | 552.5 | core extracted |
-| comparator_tail_headroom | ≥ 90 mV | 143.8 | 134.3 | 154.3 | core extracted |
-| t_wake_fast_low_supply | ≤ 150 us | – | – | 44.68 | core extracted |
+| td_share | ≤ 5 % | 54.35 | 63.75 | 57.92 | core extracted |
+| comparator_pair_headroom | ≥ 90 mV | 388.2 | 208.7 | 557.3 | core extracted |
+| comparator_tail_headroom | ≥ 90 mV | 142.8 | 134.8 | 154.1 | core extracted |
+| ptat_current | ≤ 400 nA | 366.8 | – | – | core extracted |
+| trim_current | ≤ 300 nA | 254.5 | – | – | core extracted |
+| core_current | ≤ 600 nA | 513.5 | – | – | core extracted |
+| out_current | ≤ 50 nA | 15.56 | – | – | core extracted |
 
-The figures come from these runs, all on 2026-12-25:
+All figures come from one run: `.ci/run` in a clean clone of revision a004dfe with an empty
+HOME, on 2026-12-25 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
+written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step` and
+`td_share`, the two rows of `signoff/pending`, and its planted faults were all caught.
 
-| rows | run | netlists |
-|---|---|---|
-| all rows but those below | `.ci/run` in a clean clone of revision 470170b (`signoff run signoff/sevclk.toml`) | core extracted, wake gate from plain synthesis |
-| f_trimmed, trim_step, trim_range_dn, trim_range_up | at tt, the trim run of `.ci/run` in a clean clone of revision 13a2b67; at slow and fast, `signoff sim signoff/sevclk.toml trim --corner slow` and `fast` on revision 93b935b | core extracted, routed wake gate |
-| model_err | `signoff sim signoff/sevclk.toml model --corner NAME` on revision 26ee2c9; the CI run of revision 13a2b67 gave the same figures | core extracted, routed wake gate |
-| logic_bench, logic_reset, flow rows | `signoff sim signoff/sevclk.toml logic` and `flow` on revision 93b935b; the CI run of revision 13a2b67 gave the same figures | Icarus, OpenROAD |
-
-The CI run of revision 13a2b67, with the routed gate, gave the osc figures at tt, the wake figures
-and the drift figures at every corner within 0.01 percentage points (f_drift) and 0.05 %
-(the others) of this table, except idd_run, which the routed gate's buffers raise to 1.176 uA. That run was
-stopped before its end, so it gave no report of its own.
-
-The drawn core has its own configuration, `signoff/sevclk_core.toml`, whose figures are below.
+The drawn core has its own configuration, `signoff/sevclk_core.toml`, whose figures from the
+same CI run are below.
 
 | item | limit | tt | from |
 |---|---|---|---|
 | DRC | 0 errors | 0 | layout |
 | LVS | match | match | layout |
-| f_trimmed | 98 to 102 kHz | 100.288 | extracted core |
+| f_trimmed | 98 to 102 kHz | 100.274 | extracted core |
 
 ## 3. Block currents
 
-The `blocks` bench runs the whole circuit at code 8 and reads each block's supply current;
-its rows hold the budgets of the architecture. Figures are from the same run as section 2, at tt.
+The `blocks` bench runs the clock generator's four blocks at code 8, each on its own supply
+source, with ENA from a pin driver in place of the wake gate (which draws from VDDD), and
+reads each block's supply current; its rows hold the budgets of the architecture. Figures
+are from the CI run of section 2, at tt. The whole IP draws 1.151 uA from VDDA and 0.024 uA
+from VDDD in the `osc` run of the same CI run.
 
 | block | budget | tt |
 |---|---|---|
 | ptat | ≤ 400 nA | 366.8 |
-| trim | ≤ 300 nA | 254.6 |
-| core | ≤ 600 nA | 513.4 |
-| out | ≤ 50 nA | 16.79 |
+| trim | ≤ 300 nA | 254.5 |
+| core | ≤ 600 nA | 513.5 |
+| out | ≤ 50 nA | 15.56 |
 
 ## 4. Ports
 
@@ -215,48 +216,53 @@ of the CI run gives the spread in section 2.
 
 ## 8. Run time
 
-The CI run is over its 30 minutes on 8 cores. The `.ci/run` of revision 470170b, on a
-machine that three other simulation jobs shared, took 6238 s for `signoff/sevclk.toml`
-and 315 s for `signoff/sevclk_core.toml`, and its trim runs ran out of their 30 minutes
-then. That revision still had the plain synthesis of the wake gate, and the routed gate
-netlist has since doubled the time of each whole-circuit transient. The table lists, for
-that run, the number of runs of each bench and the wall time of its longest run, which
-`.ci/run` prints from the run folders.
+The CI run of section 2 (revision a004dfe, a clean clone, an empty HOME, 8 cores and no
+other simulation on the machine) took 1604 s in all, under the 30 minutes that it is
+allowed: the build with the stock flow (67 s for the flow), 1512 s for `signoff run
+signoff/sevclk.toml` (1241 s of bench runs and 271 s of planted faults) and 21 s for
+`signoff/sevclk_core.toml`, with the gate bench on kit cells and the Tcl tests running beside
+the sign-off. The table lists the number of runs of each bench and the wall time of its
+longest run, which `.ci/run` prints from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| osc | 36 | 963 |
-| trim | 3 | 1789 (time-out) |
-| drift | 18 | 545 |
-| wake | 4 | 1428 |
-| wake_ramp | 2 | 492 |
-| ptat_start | 4 | 198 |
-| ptat_loop | 3 | 26 |
-| pd | 1 | 6 |
-| blocks | 1 | 397 |
+| osc | 36 | 540 |
+| wake | 3 | 720 |
+| wake_start | 1 | 96 |
+| wake_ramp | 2 | 403 |
+| trim | 3 | 197 |
+| model | 3 | 86 |
+| drift | 18 | 42 |
+| ptat_start | 4 | 53 |
+| blocks | 1 | 27 |
+| ptat_loop | 3 | 9 |
+| pd | 1 | 4 |
+| logic, flow | 1 each | 1 or less |
+| trim (core configuration) | 1 | 16 |
 
-With the routed gate netlist, the trim transient at tt took 4607 s (77 minutes) in
-the CI run of revision 13a2b67, with about ten simulations on the 8 cores, so `signoff/sevclk.toml` gives the trim bench 180
-minutes and the other whole-circuit benches 90. The model bench takes 8.5 to 9.4 minutes a
-corner, the flow about 2.5 minutes in the build, and the logic bench a few seconds.
+The decks that hold the wake gate (the `osc` bench's nominal runs, `wake`, `wake_start`,
+`wake_ramp` and `pd`) need `trtol=1 chgtol=1e-18` for the kit's flip-flops and set the run
+time; the clock generator's own runs (`drift`, `trim`, `blocks`, the mismatch samples and the
+model's transistor run) keep ngspice's default tolerances and run about ten times faster
+(`doc/failures.rst`, section 5.10). signoff starts the runs in the order of the rows, so the
+project's rows of the longest runs come first among its own.
 
 ## 9. Known limits of this revision
 
-- The comparator delay is 1.2 to 1.6 us, 48 to 65 % of the period, against the
-  architecture's budget of 5 %. It is set by the time the idle cell node takes to travel
-  to the loop's turn-on level once the ramp passes the static trip point, and it goes
-  only as the square root of the node capacitance and the tail current. Four ideas were
-  tried at this cause (`doc/failures.rst`, section 1.9), and the row stays open with its
-  figure. For the same reason Ct is 7.1 pF rather than 10 pF.
-- The largest trim step is 3.59 to 3.63 % against 3 %, because the untracked delay bends
-  the trim law (untracked part −16 % of the period at tt, `doc/failures.rst`, section 1.12).
-  The range of the trim (27.3 to 27.6 % down, 22.4 to 22.6 % up) is met at every corner.
-- The CI run takes longer than its 30 minutes on 8 cores (section 8). Every deck needs
-  `trtol=1 chgtol=1e-18` for the kit's flip-flops (`doc/failures.rst`, sections 4.1 and
-  5.10), which triples the time points of the whole-circuit runs, and the routed gate
-  netlist, with its port buffers and clock tree, doubled the time of each whole-circuit
-  transient against the plain synthesis. The 16-code trim transient sets the run time.
+- The comparator delay is 1.16 to 1.89 us, 54 to 64 % of the period, against the
+  architecture's budget of 5 % (the CI run of section 2). It is set by the time the idle
+  cell node takes to travel to the loop's turn-on level once the ramp passes the static
+  trip point, and it goes only as the square root of the node capacitance and the tail
+  current. Four ideas were tried at this cause (`doc/failures.rst`, section 1.9), and the
+  row stays open with its figure. For the same reason Ct is 7.1 pF rather than 10 pF.
+- The largest trim step is 3.58 to 3.63 % against 3 %, because the untracked delay bends
+  the trim law (untracked part −16.3 % of the period at tt in the same run,
+  `doc/failures.rst`, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.3 to
+  22.6 % up) is met at every corner.
 - The split of the period into window and delay in the `osc` bench moves with the time
   step (at tt, 33.5 mV and 1.63 us at the bench's 20 ns step, 46.6 mV and 1.24 us at
-  50 ns), so the `td_share` figure is known to about a quarter of itself. The model fits
-  its delay from the block periods instead (`doc/failures.rst`, section 5.9).
+  50 ns, in runs from EN low) and with the fixture's start: with EN high from the
+  operating point, the CI run of section 2 reads 44.1 mV and 1.35 us at tt, and `td_share`
+  moved from 65.4, 48.4 and 61.1 % to 54.4, 63.8 and 57.9 % at tt, slow and fast. The
+  figure is known to about a quarter of itself. The model fits its delay from the block
+  periods instead (`doc/failures.rst`, section 5.9).
