@@ -353,6 +353,10 @@ netlist written by OpenROAD from the routed database). ``core extracted`` marks 
 transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
 the wake gate), which takes the core from its extracted layout.
 
+The mismatch row takes 30 samples. A longer run of the ``osc`` bench at tt with 200
+samples (``make mismatch`` on revision a004dfe, 2026-12-25, core extracted) gives a mean of
+100.17 kHz and sigma/mean of 3.66 %.
+
 The drawn core is judged by its own configuration, ``signoff/sevclk_core.toml``, with the
 results below from the same CI run.
 
@@ -487,15 +491,16 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.16 to 1.89 us, so 4 td is 54 to 64 % of the period against a
-budget of 5 % (row ``td_share``, CI run of section 4; the fixture that splits the period
-into window and delay moves that figure by about a quarter with its time step and start). The delay is set by the time that the idle node of the
-cell takes to reach the loop's turn-on level once the ramp passes the static trip point,
-and it shrinks only as the square root of the node capacitance and the tail current. For
-the same reason Ct is 7.1 pF rather than 10 pF. The frequency still follows the code and
-the PTAT law, because the tail is a copy of the trimmed bank, but the untracked part of
-the period (−16.3 % of it at tt) bends the trim law, and the largest step is 3.58 to 3.63 %
-against 3 % (row ``trim_step``). The range of the trim is met at every corner.
+The comparator delay td is 1.16 to 1.89 us, so 4 td is 54 to 64 % of the period against
+a budget of 5 % (row ``td_share``, CI run of section 4). The window fixture that splits the
+period into window and delay moves that figure by about a quarter with its time step and
+its start. The delay is set by the time that the idle node of the cell takes to reach the
+loop's turn-on level once the ramp passes the static trip point, and it shrinks only as the
+square root of the node capacitance and the tail current. For the same reason Ct is 7.3 pF
+at typical rather than about 10 pF. The frequency still follows the code and the PTAT law,
+because the tail is a copy of the trimmed bank, but the untracked part of the period
+(−16.3 % of it at tt) bends the trim law, and the largest step is 3.58 to 3.63 % against
+3 % (row ``trim_step``). The range of the trim is met at every corner.
 
 10. Not characterised
 =====================

@@ -4,10 +4,10 @@ sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
 (CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.18 uA at typical. It is a
 relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
-7.1 pF with fringe) is compared with VREF by a four-transistor hysteresis comparator, and
-each decision reverses the charging current Itune. A 4-bit trim (T3..T0) sets Itune, EN
-powers the IP up and down, and a wake-up gate releases CLK on the fourth raw clock edge
-after enable. The datasheet is `doc/datasheet.rst`.
+7.3 pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
+comparator, and each decision reverses the charging current Itune. A 4-bit trim (T3..T0)
+sets Itune, EN powers the IP up and down, and a wake-up gate releases CLK on the fourth
+raw clock edge after enable. The datasheet is `doc/datasheet.rst`.
 
 The comparator's window scales with the thermal voltage, ΔVH = 4 VTE (rH − 1)/(rH + 1)
 with VTE = n kT/q of its input pair, and Itune is mirrored from the PTAT current
@@ -184,35 +184,35 @@ outside CI:
 | `make records` | frequency against code, temperature and supply from the model, and its plots |
 
 The crossing runs of `make crossings` (configuration `crossings/sevclk_crossings.toml`) were
-made on 2026-12-25 on revision f52f9c6, whose circuit is this one, with the core extracted. Its corners are ss
-at 0 C and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and
-1.62 V with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each
-row at each crossing.
+made on 2026-12-25 on revision a004dfe, with the core extracted. Its corners are ss at 0 C
+and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and 1.62 V
+with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each row at
+each crossing.
 
 | row | limit | ss 0 C 1.98 V | ff 70 C 1.62 V | ss low R and C | ff high R and C |
 |---|---|---|---|---|---|
-| ptat_pm | ≥ 55 deg | 87.46 | 80.39 | 81.94 | 87.62 |
+| ptat_pm | ≥ 55 deg | 87.38 | 80.41 | 81.72 | 87.21 |
 | ptat_tail_headroom | ≥ 100 mV | 746.4 | 797.4 | 370.8 | 1175 |
-| f_range | 60 to 160 kHz | 80.32 | 130.1 | 127.3 | 83.03 |
-| td_share | ≤ 5 % | 52.17 | 67.20 | 74.67 | 49.67 |
-| comparator_pair_headroom | ≥ 90 mV | 567.7 | 197.5 | 161.6 | 619.7 |
-| comparator_tail_headroom | ≥ 90 mV | 135.2 | 153.0 | 146.5 | 150.4 |
+| f_range | 60 to 160 kHz | 80.27 | 130.1 | 127.2 | 83.03 |
+| td_share | ≤ 5 % | 50.71 | 66.52 | 73.90 | 50.40 |
+| comparator_pair_headroom | ≥ 90 mV | 575.6 | 198.4 | 166.2 | 618.2 |
+| comparator_tail_headroom | ≥ 90 mV | 138.4 | 152.9 | 147.5 | 150.1 |
 | clkr_rise | ≤ 5 ns | 0.50 | 0.66 | 0.79 | 0.64 |
-| clkr_fall | ≤ 5 ns | 0.39 | 0.61 | 0.42 | 0.63 |
-| t_wake | ≤ 150 us | no figure | 44.68 | 52.35 | 54.17 |
-| pulse_min | ≥ 40 % | no figure | 49.42 | 48.55 | 49.09 |
+| clkr_fall | ≤ 5 ns | 0.39 | 0.61 | 0.41 | 0.64 |
+| t_wake | ≤ 150 us | 59.13 | 44.68 | 52.37 | 54.17 |
+| pulse_min | ≥ 40 % | 49.32 | 49.42 | 48.55 | 49.09 |
 | idd_pd | ≤ 50 nA | 0.523 | 0.745 | 0.345 | 0.919 |
 
-Every block works at every crossing, and every row but `td_share` is met where it has a
-figure; the first gated edge is the fourth CLKR edge at the three crossings that finished.
-The wake run at ss, 0 C and 1.98 V gave no figure, because it had not finished when its
-30-minute time-out ran out on a machine loaded with about twelve other simulations; the
-configuration now gives the wake and osc benches 45 minutes, and that case has not been
-run again. The run ended `SIGNOFF FAIL` for these two reasons.
+Every block works at every crossing, and every row but `td_share` is met; the first gated
+edge is the fourth CLKR edge and no gated edge follows the gate's closing at all four. The
+run ended `SIGNOFF FAIL` for `td_share` alone, which this configuration does not list as
+pending. It took 1214 s beside the mismatch run below.
 
-`make mismatch` (200 samples) was not run on this revision. One sample of the `osc` bench
-takes about 3 minutes of one core, so the run needs about 10 core-hours. The 30-sample row
-of the CI run gives the spread in section 2.
+`make mismatch` ran on 2026-12-25 on revision a004dfe: 200 samples of the `osc` bench at tt
+with the core extracted, five at a time beside the crossing runs, in 44 minutes (32 to
+123 s a sample, median 45 s). Every sample settled within 0.2 % by 65 us. The untrimmed
+frequency has a mean of 100.17 kHz and a sigma of 3.66 kHz, so sigma/mean is 3.66 %
+against the limit of 5 % (`f_sigma` takes 30 samples in CI: 3.72 %).
 
 ## 8. Run time
 
@@ -254,7 +254,8 @@ project's rows of the longest runs come first among its own.
   cell node takes to travel to the loop's turn-on level once the ramp passes the static
   trip point, and it goes only as the square root of the node capacitance and the tail
   current. Four ideas were tried at this cause (`doc/failures.rst`, section 1.9), and the
-  row stays open with its figure. For the same reason Ct is 7.1 pF rather than 10 pF.
+  row stays open with its figure. For the same reason Ct is 7.3 pF rather than about
+  10 pF, which `signoff/pending` lists.
 - The largest trim step is 3.58 to 3.63 % against 3 %, because the untracked delay bends
   the trim law (untracked part −16.3 % of the period at tt in the same run,
   `doc/failures.rst`, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.3 to
