@@ -220,7 +220,7 @@ end
 if sampled = 0
 
 * measured values, each cleared first because a failed meas keeps its old one
-set measured = ( tc1 tc2 tr1 tr2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
+set measured = ( tc1 tc_mid tc2 tr1 tr2 ia id ct_max ct_min vref_mean r10 r90 f90 f10 )
 set fixture = ( fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 )
 set tracked = ( t_cross_hi vo_up t_cross_lo vo_down vo_next d1_hi d2_hi tail_hi d1_lo d2_lo tail_lo )
 set replicas = ( vdsat_pair vdsat_tail )
@@ -235,6 +235,7 @@ let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
 * DUT: frequency, current, ramp and CLKR edges
 * ----------------------------------------------------------------------
 meas tran tc1 when v(clk)=vh rise=1 from=40u
+meas tran tc_mid when v(clk)=vh rise=3 from=40u
 meas tran tc2 when v(clk)=vh rise=5 from=40u
 meas tran tr1 when v(xdut.clkr)=vh rise=1 from=40u
 meas tran tr2 when v(xdut.clkr)=vh rise=5 from=40u
@@ -325,6 +326,13 @@ end
 * rising edges, each within a microsecond
 if abs(tc1 - tr1) > 1u or abs(tc2 - tr2) > 1u
   echo "ERROR: CLK does not carry the five CLKR edges after 40 us"
+  quit 1
+end
+
+* The frequency is taken settled: its two halves of two periods each agree
+* within 0.2 %
+if abs((tc2 - tc_mid)/(tc_mid - tc1) - 1) > 0.002
+  echo "ERROR: the frequency has not settled within 0.2 % after 40 us"
   quit 1
 end
 if sampled = 0

@@ -47,7 +47,7 @@ let vhigh = @vdda[dc]
 let vh = 0.5*vhigh
 
 * ----------------------------------------------------------------------
-* Up to three runs. Each starts from ENA low and measures three CLKR
+* Up to three runs. Each starts from ENA low and measures four CLKR
 * periods from 95 us; the next code assumes f in proportion to 26 + code.
 * ----------------------------------------------------------------------
 let code = 8
@@ -63,18 +63,25 @@ while run < 3
   alter vt2 dc = vhigh*bit2
   alter vt1 dc = vhigh*bit1
   alter vt0 dc = vhigh*bit0
-  tran 20n 160u
+  tran 20n 200u
 
-  * a failed meas keeps its old value, so clear both first and check
+  * two windows of two periods from 95 us, which must agree within 0.2 %;
+  * a failed meas keeps its old value, so clear each first and check
   let tk1 = -1
-  let tk4 = -1
+  let tk3 = -1
+  let tk5 = -1
   meas tran tk1 when v(clkr)=vh rise=1 from=95u
-  meas tran tk4 when v(clkr)=vh rise=4 from=95u
-  if tk1 < 0 or tk4 < 0
-    echo "ERROR: code $&code has fewer than four CLKR edges after 95 us"
+  meas tran tk3 when v(clkr)=vh rise=3 from=95u
+  meas tran tk5 when v(clkr)=vh rise=5 from=95u
+  if tk1 < 0 or tk3 < 0 or tk5 < 0
+    echo "ERROR: code $&code has fewer than five CLKR edges after 95 us"
     quit 1
   end
-  let f = 3/(tk4 - tk1)/1e3
+  if abs((tk5 - tk3)/(tk3 - tk1) - 1) > 0.002
+    echo "ERROR: code $&code has not settled within 0.2 % after 95 us"
+    quit 1
+  end
+  let f = 4/(tk5 - tk1)/1e3
   echo "f_run_$&run = $&f"
   echo "code_run_$&run = $&code"
   if best_code < 0 or abs(f - 100) < abs(best_f - 100)
