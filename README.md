@@ -221,8 +221,12 @@ other simulation on the machine) took 1604 s in all, under the 30 minutes that i
 allowed: the build with the stock flow (67 s for the flow), 1512 s for `signoff run
 signoff/sevclk.toml` (1241 s of bench runs and 271 s of planted faults) and 21 s for
 `signoff/sevclk_core.toml`, with the gate bench on kit cells and the Tcl tests running beside
-the sign-off. The table lists the number of runs of each bench and the wall time of its
-longest run, which `.ci/run` prints from the run folders.
+the sign-off. Two later fresh-clone runs of the same benches took 1635 s (revision
+8f048f4) and 1804 s (revision 7ab96d2, whose `osc` and core trim-search windows also check
+that they have settled, with the same figures but 100.268 kHz for the core's `f_trimmed`),
+so the run sits at the edge of its 30 minutes and varies by about a tenth with the machine.
+The table lists the number of runs of each bench and the wall time of its longest run in
+the run of revision a004dfe, which `.ci/run` prints from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
