@@ -60,28 +60,46 @@ set num_threads=1
 save v(clkr) i(vsptat) i(vstrim) i(vscore) i(vsout)
 tran 20n 170u
 
-* four periods once the core has settled
+* two windows of two periods from 110 us, which must agree
 let vh = 0.5*@vdda[dc]
 let tc1 = -1
-let tc2 = -1
+let tc3 = -1
+let tc5 = -1
 meas tran tc1 when v(clkr)=vh rise=1 from=110u
-meas tran tc2 when v(clkr)=vh rise=5 from=110u
-if tc1 < 0 or tc2 < 0
+meas tran tc3 when v(clkr)=vh rise=3 from=110u
+meas tran tc5 when v(clkr)=vh rise=5 from=110u
+if tc1 < 0 or tc3 < 0 or tc5 < 0
   echo "ERROR: fewer than five CLKR edges after 110 us"
   quit 1
 end
+if abs((tc5 - tc3)/(tc3 - tc1) - 1) > 0.002
+  echo "ERROR: the frequency has not settled within 0.2 % after 110 us"
+  quit 1
+end
 
-meas tran iptat avg i(vsptat) from=tc1 to=tc2
-meas tran itrim avg i(vstrim) from=tc1 to=tc2
-meas tran icore avg i(vscore) from=tc1 to=tc2
-meas tran iout  avg i(vsout)  from=tc1 to=tc2
-let ptat_na = iptat*1e9
-let trim_na = itrim*1e9
-let core_na = icore*1e9
-let out_na  = iout*1e9
-echo "ptat_na = $&ptat_na"
-echo "trim_na = $&trim_na"
-echo "core_na = $&core_na"
-echo "out_na = $&out_na"
+* Each block's current is the mean of the two windows, which must agree
+* within 1 %. The output stage draws its current in the CLKR edges, whose
+* charge the default tolerances integrate only to about 7 % a window, so
+* its windows must agree within 10 %.
+compose spreads values 0.01 0.01 0.01 0.1
+let index = 0
+foreach block ptat trim core out
+  let spread = spreads[index]
+  let index = index + 1
+  let early = 0
+  let late = 0
+  meas tran early avg i(vs$block) from=tc1 to=tc3
+  meas tran late  avg i(vs$block) from=tc3 to=tc5
+  if early <= 0 or late <= 0
+    echo "ERROR: no supply current into the $block block"
+    quit 1
+  end
+  if abs(late/early - 1) > spread
+    echo "ERROR: the $block current has not settled"
+    quit 1
+  end
+  let current_na = 0.5*(early + late)*1e9
+  echo "{$block}_na = $&current_na"
+end
 .endc
 .end

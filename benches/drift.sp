@@ -57,7 +57,7 @@ foreach run 0 1
   let vh_start = 0.5*@vdda[dc]
   * from the operating point, where CLKR may stand high, to the first rise
   stop when time > 1u
-  tran 20n 400u
+  tran 50n 400u
   delete all
   stop when v(clkr) < $&vh_start
   resume

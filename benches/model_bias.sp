@@ -33,14 +33,19 @@ cwenab  enab  0 20f
 cwena   ena   0 15f
 cwvref  vref  0 5f
 
-* The bank outputs are held at VREF, the middle of the ramp, and their
-* currents read there.
-echg  ichg_hold  0 vref 0 1
-vichg ichg ichg_hold 0
-edis  idis_hold  0 vref 0 1
-vidis idis_hold idis 0
-etail itail_hold 0 vref 0 1
-vitail itail itail_hold 0
+* The bank outputs run into real loads near the ramp level, whatever the
+* supply: the charge current through a closed steering switch into the
+* core's charge dump diode, ITAIL into the tail's reference diode, and the
+* discharge sinks from 48 bank units on VBP, whose excess over IDIS (29 to
+* 97 nA over the codes) holds the node on a second dump diode near 0.5 V.
+vichg ichg ichg_probe 0
+xlsc  dumpp 0 ichg_probe vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xldp  dumpp dumpp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+vidis idis_probe idis 0
+xlsrc idis_probe vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=48 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldn  idis_probe idis_probe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+vitail itail itail_probe 0
+xltd  itail_probe itail_probe 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .option method=gear
 

@@ -62,8 +62,8 @@ xfchg  fix_csrc  xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 m
 xfdis  fix_dsnk  xdut.xgen.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF moves with the DUT's own ramp and is loaded by any gate, so the
-* fixture is switched onto it and ramped only after the DUT's figures have
-* been taken. Until then Ct of the fixture holds its initial voltage.
+* fixture is switched onto it only in a second run, after the DUT's figures
+* have been taken. Ct of the fixture starts from its initial voltage.
 vfon   fix_on_drive  0 0
 vfoff  fix_off_drive 0 {vdd}
 rfon   fix_on_drive  fix_on  1k
@@ -125,14 +125,22 @@ if sampled = 0
   stop when v(clk) < $&vh_start
   resume
   delete all
-  let t_on = time[length(time) - 1]
+  set dut_plot = $curplot
+
+  * --------------------------------------------------------------------
+  * Fixture in a transient of its own
+  * --------------------------------------------------------------------
+  * The DUT's figures are taken, and the gate plays no part in the
+  * fixture's trips, so a second run from the same operating point, with
+  * the fixture on from the start, keeps ngspice's default tolerances.
   let v_on = 2*vh_start
   alter vfon  dc = $&v_on
   alter vfoff dc = 0
+  option trtol=7 chgtol=1e-14
 
-  * fixture: an upper trip, then a lower trip and its turnaround
-  stop when v(fix_vo) < $&vh_start
-  resume
+  * an upper trip, then a lower trip and its turnaround
+  stop when time > 1u
+  tran 20n 400u
   delete all
   stop when v(fix_vo) > $&vh_start
   resume
@@ -157,16 +165,17 @@ else
   * taken on CLKR: the wake gate passes CLKR unchanged once open and plays
   * no part in it. EN is high from the operating point, and ENA with it
   * whatever the gate's flip-flops hold, so the run keeps the default
-  * tolerances. The transient stops at every CLKR rising edge. From the
-  * fifth edge on, the last four periods are split into two windows of
-  * two, and the frequency is the later window's once they agree within
-  * 0.2 %. A sample that has not settled by 300 us fails.
+  * tolerances and a 50 ns step, which reads f 0.1 % higher than 20 ns at
+  * tt. The transient stops at every CLKR rising edge. From the fifth edge
+  * on, the last four periods are split into two windows of two, and the
+  * frequency is the later window's once they agree within 0.2 %. A sample
+  * that has not settled by 300 us fails.
   option trtol=7 chgtol=1e-14
   save v(xdut.clkr)
   set tolerance = 0.002
   set windows = 2
   stop when time > 1u
-  tran 20n 300u
+  tran 50n 300u
   delete all
   stop when v(xdut.clkr) < $&vh_start
   resume
@@ -224,12 +233,53 @@ set measured = ( tc1 tc_mid tc2 tr1 tr2 ia id ct_max ct_min vref_mean r10 r90 f9
 set fixture = ( fix_up fix_down u_hi_trip u_lo_trip u_rise1 u_rise2 u_fall1 u_fall2 )
 set tracked = ( t_cross_hi vo_up t_cross_lo vo_down vo_next d1_hi d2_hi tail_hi d1_lo d2_lo tail_lo )
 set replicas = ( vdsat_pair vdsat_tail )
-foreach name $measured $fixture $tracked $replicas
+
+* ----------------------------------------------------------------------
+* Fixture: thresholds as ct less VREF at its own output edges
+* ----------------------------------------------------------------------
+* taken in the fixture's run, and carried to the DUT's run as text
+foreach name $fixture
+  let $name = 1e30
+end
+let vh = 0.5*@vdda[dc]
+let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
+meas tran fix_up    when v(fix_vo)=vh rise=1 from=1u
+meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
+meas tran u_hi_trip find u_fix at=fix_up
+meas tran u_lo_trip find u_fix at=fix_down
+let half = fix_down - fix_up
+let t_rise1 = fix_up - 0.4*half
+let t_rise2 = fix_up - 0.1*half
+let t_fall1 = fix_up + 0.2*half
+let t_fall2 = fix_up + 0.8*half
+meas tran u_rise1 find u_fix at=t_rise1
+meas tran u_rise2 find u_fix at=t_rise2
+meas tran u_fall1 find u_fix at=t_fall1
+meas tran u_fall2 find u_fix at=t_fall2
+foreach name $fixture
+  let value = $name
+  if value >= 1e30
+    echo "ERROR: measurement $name failed"
+    quit 1
+  end
+end
+let slope_up = (u_rise2 - u_rise1)/(t_rise2 - t_rise1)
+let slope_down = (u_fall2 - u_fall1)/(t_fall2 - t_fall1)
+if slope_up <= 0 or slope_down >= 0
+  echo "ERROR: the fixture does not ramp both ways"
+  quit 1
+end
+set fixture_hi = "$&u_hi_trip"
+set fixture_lo = "$&u_lo_trip"
+set fixture_up = "$&slope_up"
+set fixture_down = "$&slope_down"
+setplot $dut_plot
+
+foreach name $measured $tracked $replicas
   let $name = 1e30
 end
 let vh = 0.5*@vdda[dc]
 let u_dut = v(xdut.xgen.xcore.ct) - v(xdut.xgen.vref)
-let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
 
 * ----------------------------------------------------------------------
 * DUT: frequency, current, ramp and CLKR edges
@@ -255,24 +305,10 @@ meas tran f10 when v(xdut.clkr)=v10 fall=1 from=t_edge
 
 if sampled = 0
 
-  * ----------------------------------------------------------------------
-  * Fixture: thresholds as ct less VREF at its own output edges
-  * ----------------------------------------------------------------------
-  meas tran fix_up    when v(fix_vo)=vh rise=1 from=t_on
-  meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
-  meas tran u_hi_trip find u_fix at=fix_up
-  meas tran u_lo_trip find u_fix at=fix_down
-  let half = fix_down - fix_up
-  let t_rise1 = fix_up - 0.4*half
-  let t_rise2 = fix_up - 0.1*half
-  let t_fall1 = fix_up + 0.2*half
-  let t_fall2 = fix_up + 0.8*half
-  meas tran u_rise1 find u_fix at=t_rise1
-  meas tran u_rise2 find u_fix at=t_rise2
-  meas tran u_fall1 find u_fix at=t_fall1
-  meas tran u_fall2 find u_fix at=t_fall2
-  let slope_up = (u_rise2 - u_rise1)/(t_rise2 - t_rise1)
-  let slope_down = (u_fall2 - u_fall1)/(t_fall2 - t_fall1)
+  let u_hi_trip = $fixture_hi
+  let u_lo_trip = $fixture_lo
+  let slope_up = $fixture_up
+  let slope_down = $fixture_down
 
   * ----------------------------------------------------------------------
   * Delay: DUT output edge less its crossing of the static threshold
@@ -336,16 +372,12 @@ if abs((tc2 - tc_mid)/(tc_mid - tc1) - 1) > 0.002
   quit 1
 end
 if sampled = 0
-    foreach name $fixture $tracked $replicas
+    foreach name $tracked $replicas
       let value = $name
       if value >= 1e30
         echo "ERROR: measurement $name failed"
         quit 1
       end
-    end
-    if slope_up <= 0 or slope_down >= 0
-      echo "ERROR: the fixture does not ramp both ways"
-      quit 1
     end
 end
 

@@ -59,7 +59,7 @@ set tolerance = 0.001
 set edges_max = 24
 * from the operating point, where CLKR may stand high, to the first rise
 stop when time > 1u
-tran 20n 2m
+tran 50n 2m
 delete all
 stop when v(clkr) < $&vh
 resume

@@ -112,6 +112,16 @@ fix. Entries are grouped by block.
    by tens of percent. The delay share therefore stays near 35 to 50 % of
    the period and stays open with its figure.
 
+   The same argument gives a floor for any sizing. Past the trip point the
+   pair's excess current delivers about 0.92 I0 f t squared, and the idle
+   node must move at least the 130 mV between the 1 % level that keeps the
+   window's law and the level where the loop regenerates. With 70 fF, a
+   320 nA tail and 100 kHz that is 556 ns, 22 % of the period. The design
+   review (section 7) checked the floor with a cell bench: a clamp exactly
+   at the bound gave 0.97 us, and capacitive feedback into the VREF-side
+   gate of the pair moved the trip points by about ten points of the period
+   between ss at 0 C and ff at 70 C.
+
 1.10 VREF moved by the comparator pair
    VREF is a diode stack on two units, about 9 nA, so it is a node of several
    megohms. When the pair switches, its tail node moves and couples into VREF
@@ -449,6 +459,29 @@ fix. Entries are grouped by block.
    machine; and ``make test`` runs the gate bench and the Tcl tests beside
    the sign-off runs. Leaving the port buffers out of the flow instead made
    OpenROAD's clock tree synthesis crash on the unbuffered clock port.
+
+5.11 Block currents from an unsettled window
+   The ``blocks`` bench averaged each block's supply current over four
+   periods from 110 us and did not show that the circuit had settled. It now
+   takes two windows of two periods, fails unless the frequency of the two
+   agrees within 0.2 % and each block's current within 1 %, and prints the
+   mean. At tt the PTAT core, trim bank and core agreed within 0.05 %, but
+   the output stage read 14.95 and 13.93 nA, because it draws its current in
+   the CLKR edges and the default tolerances integrate their charge only to
+   a few percent. Its windows must agree within 10 %.
+
+5.12 Bank currents read on ideal holds
+   The model's bias run held the bank outputs at VREF with
+   voltage-controlled sources. Real loads were put in their place. The
+   core's own dump diodes were tried first, but the discharge dump sits
+   at VDDA less a VSG, so the unit sinks' output resistance gave Iu a
+   supply law of 4.9 %/V against 0.2 %/V on the holds. The discharge node
+   is now fed by 48 bank units on VBP, and their excess over IDIS holds it
+   on a dump diode near 0.5 V whatever the supply. The charge current runs
+   through a closed switch into the charge dump diode, and ITAIL into a
+   copy of the tail's reference diode. At tt the fit gave Iu = 4.468 nA
+   (4.525 on the holds) and 0.048 %/V, and ``f_err_pct`` stayed at
+   0.19 %.
 
 6. Layout
 =========
