@@ -96,15 +96,15 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - from
    * - f_trimmed
      - 98 to 102 kHz
-     - 100.2
+     - 100.4
      - –
      - –
      - core extracted
    * - f_drift
      - -12 to 12 %
-     - -4.859 to 5.016
-     - -4.721 to 4.736
-     - -5.123 to 5.586
+     - -4.758 to 5.075
+     - -4.66 to 4.755
+     - -5.142 to 5.594
      - core extracted
    * - idd_run
      - ≤ 2.0 uA
@@ -144,32 +144,32 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - f_sigma
      - ≤ 0.05 
-     - 0.03723
+     - 0.03708
      - –
      - –
      - core extracted
    * - trim_step
      - ≤ 3 %
-     - 3.633
-     - 3.624
-     - 3.579
+     - 3.587
+     - 3.618
+     - 3.559
      - core extracted
    * - trim_range_dn
      - ≥ 20 %
      - 27.53
-     - 27.57
-     - 27.26
+     - 27.62
+     - 27.3
      - core extracted
    * - trim_range_up
      - ≥ 20 %
-     - 22.62
-     - 22.56
-     - 22.32
+     - 22.64
+     - 22.67
+     - 22.39
      - core extracted
    * - model_err
      - ≤ 3 %
      - 0.1915
-     - 0.05728
+     - 0.06047
      - 0.4079
      - model
    * - f_typ
@@ -234,9 +234,9 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - stretch
    * - drift_temp_stretch
      - -6 to 6 %
-     - -2.398 to 2.493
-     - -2.302 to 2.22
-     - -2.643 to 3.215
+     - -2.362 to 2.602
+     - -2.266 to 2.211
+     - -2.684 to 3.274
      - stretch
    * - t_wake_fast_low_supply
      - ≤ 150 us
@@ -306,21 +306,21 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - td_share
      - ≤ 5 %
-     - 54.35
-     - 63.75
-     - 57.92
+     - 50.02
+     - 64.01
+     - 50.81
      - core extracted
    * - comparator_pair_headroom
      - ≥ 90 mV
-     - 388.2
-     - 208.7
-     - 557.3
+     - 393.1
+     - 208.5
+     - 567.6
      - core extracted
    * - comparator_tail_headroom
      - ≥ 90 mV
-     - 142.8
-     - 134.8
-     - 154.1
+     - 142.6
+     - 134.9
+     - 153.7
      - core extracted
    * - ptat_current
      - ≤ 400 nA
@@ -342,13 +342,13 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - out_current
      - ≤ 50 nA
-     - 15.56
+     - 15.09
      - –
      - –
      - core extracted
 
-All figures come from one run: ``.ci/run`` in a clean clone of revision a004dfe with an
-empty HOME, made on 2026-12-25 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
+All figures come from one run: ``.ci/run`` in a clean clone of revision 4c8f250 with an
+empty HOME, made on 2026-12-26 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
 netlist written by OpenROAD from the routed database). ``core extracted`` marks a
 transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
 the wake gate), which takes the core from its extracted layout.
@@ -365,7 +365,7 @@ item        limit            tt          from
 ==========  ===============  ==========  ===============
 DRC         0 errors         0           layout
 LVS         match            match       layout
-f_trimmed   98 to 102 kHz    100.274     extracted core
+f_trimmed   98 to 102 kHz    100.268     extracted core
 ==========  ===============  ==========  ===============
 
 
@@ -378,7 +378,7 @@ The curves of frequency against temperature, code and supply come from the real-
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
 figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
-revision a004dfe named in section 4, plotted by ``scripts/plot_wake.tcl``.
+revision 4c8f250 named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -453,21 +453,21 @@ as the part of each block period that the ramp term leaves, because the window f
 own split of the period moves with the time step. The transistor run is the clock
 generator with the extracted core at the default tolerances, as the block runs, and its
 frequency is taken from two settled windows. The fitted figures below are from ``make
-model-params`` (``signoff sim signoff/sevclk.toml model --corner NAME``) on revision
-a004dfe, and the CI run of section 4 gave the same figures; the committed sets are in
+model-params`` (``signoff sim signoff/sevclk.toml model --corner NAME``) on the changes of
+revision 4c8f250, and the CI run of section 4 gave the same figures; the committed sets are in
 ``model/params/``.
 
 =========================  =======  =======  =======
 figure                     tt       slow     fast
 =========================  =======  =======  =======
 Ct (pF)                    7.318    8.193    6.494
-Iu at the corner (nA)      4.525    3.752    5.787
-fixed charge units         26.02    26.00    27.19
-fixed tail units           11.01    11.01    11.01
-td, model (ns)             1379     1816     1389
-f, model (kHz)             100.47   84.54    125.29
+Iu at the corner (nA)      4.468    3.706    5.696
+fixed charge units         26.32    26.28    27.02
+fixed tail units           11.02    11.00    11.02
+td, model (ns)             1374     1810     1377
+f, model (kHz)             100.47   84.55    125.29
 f, transistors (kHz)       100.27   84.50    124.78
-model error (%)            0.19     0.057    0.41
+model error (%)            0.19     0.060    0.41
 =========================  =======  =======  =======
 
 The model's supply law is that of the bank current alone, so the curve of frequency
@@ -491,16 +491,19 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.16 to 1.89 us, so 4 td is 54 to 64 % of the period against
+The comparator delay td is 1.02 to 1.89 us, so 4 td is 50 to 64 % of the period against
 a budget of 5 % (row ``td_share``, CI run of section 4). The window fixture that splits the
 period into window and delay moves that figure by about a quarter with its time step and
-its start. The delay is set by the time that the idle node of the cell takes to reach the
-loop's turn-on level once the ramp passes the static trip point, and it shrinks only as the
-square root of the node capacitance and the tail current. For the same reason Ct is 7.3 pF
-at typical rather than about 10 pF. The frequency still follows the code and the PTAT law,
-because the tail is a copy of the trimmed bank, but the untracked part of the period
-(−16.3 % of it at tt) bends the trim law, and the largest step is 3.58 to 3.63 % against
-3 % (row ``trim_step``). The range of the trim is met at every corner.
+its history. The delay is set by the time that the idle node of the cell takes to reach the
+loop's turn-on level once the ramp passes the static trip point. Only the pair's excess
+current moves the node there, so a 70 fF node on a 320 nA tail at 100 kHz needs at least
+about 560 ns, 22 % of the period, and a review of that bound with a bench of the cell found
+no sizing, clamp or feedback that meets the budget at every corner within the supply limit.
+For the same reason Ct is 7.3 pF at typical rather than about 10 pF. The frequency still
+follows the code and the PTAT law, because the tail is a copy of the trimmed bank, but the
+untracked part of the period (−16.3 % of it at tt) bends the trim law, and the largest step
+is 3.56 to 3.62 % against 3 % (row ``trim_step``). The range of the trim is met at every
+corner.
 
 10. Not characterised
 =====================

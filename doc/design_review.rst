@@ -423,6 +423,16 @@ the runs named in each row; no reader outside the change took part.
      - None; the row is open by four recorded attempts at its cause, and
        the model takes its delay from the block periods.
      - ``osc`` at every corner.
+   * - F5
+     - The fixture in a transient of its own (revision 4c8f250) read
+       td_share 50.0, 64.0 and 50.8 % at tt, slow and fast against 54.4,
+       63.8 and 57.9 % in the DUT's transient, with its thresholds within
+       0.3 mV at tt. Started at 0.55 V instead of 0.45 V, the fixture's
+       window at slow, 27 C and 1.8 V moved from 47.0 to 31.8 mV.
+     - td_share depends on the fixture's history
+     - None; the fixture keeps its 0.45 V start, the row is open, and the
+       model takes its delay from the block periods.
+     - ``osc`` at every corner.
 
 7. Review of the delay bound
 ============================

@@ -460,6 +460,24 @@ fix. Entries are grouped by block.
    the sign-off runs. Leaving the port buffers out of the flow instead made
    OpenROAD's clock tree synthesis crash on the unbuffered clock port.
 
+   Three CI runs of these benches took 1604 to 1804 s, at the edge of the
+   30 minutes. Two further ideas did not help. An ``option trtol=7`` issued
+   between the DUT's part of the osc run and the fixture's, before
+   ``resume``, left the run time (344 and 345 s) and every figure unchanged,
+   because a resumed transient keeps the tolerances it started with. A
+   50 ns step in place of 20 ns in the decks that hold the gate did not
+   shorten them, because their steps are set by ``trtol=1``. Starting the
+   fixture's Ct at 0.55 V instead of 0.45 V shortened its first ramp but
+   moved its window at slow, 27 C and 1.8 V from 47.0 to 31.8 mV, so the
+   fixture's thresholds depend on its history and the change was not
+   kept. What was changed: the fixture now runs in a second transient of
+   the osc deck, from the same operating point at the default tolerances,
+   which took the tt run from 344 to about 190 s with the fixture's
+   thresholds within 0.3 mV of the single run's; and the clock generator's
+   frequency runs (``drift``, ``trim`` and the mismatch samples) take a
+   50 ns step, which took a sample from 55 to 30 s and read f 0.1 % higher
+   at tt, and the 16-code trim 3.59 % for its largest step against 3.63 %.
+
 5.11 Block currents from an unsettled window
    The ``blocks`` bench averaged each block's supply current over four
    periods from 110 us and did not show that the circuit had settled. It now

@@ -49,19 +49,19 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| f_trimmed | 98 to 102 kHz | 100.2 | – | – | core extracted |
-| f_drift | -12 to 12 % | -4.859 to 5.016 | -4.721 to 4.736 | -5.123 to 5.586 | core extracted |
+| f_trimmed | 98 to 102 kHz | 100.4 | – | – | core extracted |
+| f_drift | -12 to 12 % | -4.758 to 5.075 | -4.66 to 4.755 | -5.142 to 5.594 | core extracted |
 | idd_run | ≤ 2.0 uA | 1.175 | – | – | core extracted |
 | idd_pd | ≤ 50 nA | – | – | 0.9195 | core extracted |
 | t_wake | ≤ 150 us | 51.13 | 70.7 | 38.91 | core extracted |
 | pulse_min | ≥ 40 % | 49.16 | 48.69 | 49.55 | core extracted |
 | ptat_pm | ≥ 55 deg | 84.85 | 88.09 | 82.52 | schematic |
 | ptat_start | ≥ 1  | 1 | 1 | 1 | schematic |
-| f_sigma | ≤ 0.05  | 0.03723 | – | – | core extracted |
-| trim_step | ≤ 3 % | 3.633 | 3.624 | 3.579 | core extracted |
-| trim_range_dn | ≥ 20 % | 27.53 | 27.57 | 27.26 | core extracted |
-| trim_range_up | ≥ 20 % | 22.62 | 22.56 | 22.32 | core extracted |
-| model_err | ≤ 3 % | 0.1915 | 0.05728 | 0.4079 | model |
+| f_sigma | ≤ 0.05  | 0.03708 | – | – | core extracted |
+| trim_step | ≤ 3 % | 3.587 | 3.618 | 3.559 | core extracted |
+| trim_range_dn | ≥ 20 % | 27.53 | 27.62 | 27.3 | core extracted |
+| trim_range_up | ≥ 20 % | 22.64 | 22.67 | 22.39 | core extracted |
+| model_err | ≤ 3 % | 0.1915 | 0.06047 | 0.4079 | model |
 | f_typ | 98 to 102 kHz | 100.4 | – | – | core extracted |
 | f_corners | 60 to 160 kHz | 100.4 | 84.19 | 123.3 | core extracted |
 | logic_bench | ≤ 0  | 0 | – | – | Icarus |
@@ -72,7 +72,7 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 | setup_fast | ≥ 0 ns | 99.26 | – | – | OpenROAD |
 | hold_fast | ≥ 0 ns | 0.1223 | – | – | OpenROAD |
 | idd_pd_stretch | ≤ 10 nA | – | – | 0.9195 | stretch |
-| drift_temp_stretch | -6 to 6 % | -2.398 to 2.493 | -2.302 to 2.22 | -2.643 to 3.215 | stretch |
+| drift_temp_stretch | -6 to 6 % | -2.362 to 2.602 | -2.266 to 2.211 | -2.684 to 3.274 | stretch |
 | t_wake_fast_low_supply | ≤ 150 us | – | – | 44.68 | core extracted |
 | wake_ramp_early | ≤ 0  | – | 0 | 0 | core extracted |
 | wake_first_edge_early | ≥ 4  | 4 | 4 | 4 | core extracted |
@@ -84,16 +84,16 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 | clkr_fall | ≤ 5 ns | 0.4 | 0.47 | 0.54 | core extracted |
 | ptat_start_fast_low_supply | ≥ 1  | – | – | 1 | schematic |
 | ptat_tail_headroom | ≥ 100 mV | 743.8 | 386.4 | 1157 | schematic |
-| td_share | ≤ 5 % | 54.35 | 63.75 | 57.92 | core extracted |
-| comparator_pair_headroom | ≥ 90 mV | 388.2 | 208.7 | 557.3 | core extracted |
-| comparator_tail_headroom | ≥ 90 mV | 142.8 | 134.8 | 154.1 | core extracted |
+| td_share | ≤ 5 % | 50.02 | 64.01 | 50.81 | core extracted |
+| comparator_pair_headroom | ≥ 90 mV | 393.1 | 208.5 | 567.6 | core extracted |
+| comparator_tail_headroom | ≥ 90 mV | 142.6 | 134.9 | 153.7 | core extracted |
 | ptat_current | ≤ 400 nA | 366.8 | – | – | core extracted |
 | trim_current | ≤ 300 nA | 254.5 | – | – | core extracted |
 | core_current | ≤ 600 nA | 513.5 | – | – | core extracted |
-| out_current | ≤ 50 nA | 15.56 | – | – | core extracted |
+| out_current | ≤ 50 nA | 15.09 | – | – | core extracted |
 
-All figures come from one run: `.ci/run` in a clean clone of revision a004dfe with an empty
-HOME, on 2026-12-25 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
+All figures come from one run: `.ci/run` in a clean clone of revision 4c8f250 with an empty
+HOME, on 2026-12-26 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
 written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step` and
 `td_share`, the two rows of `signoff/pending`, and its planted faults were all caught.
 
@@ -104,22 +104,24 @@ same CI run are below.
 |---|---|---|---|
 | DRC | 0 errors | 0 | layout |
 | LVS | match | match | layout |
-| f_trimmed | 98 to 102 kHz | 100.274 | extracted core |
+| f_trimmed | 98 to 102 kHz | 100.268 | extracted core |
 
 ## 3. Block currents
 
 The `blocks` bench runs the clock generator's four blocks at code 8, each on its own supply
 source, with ENA from a pin driver in place of the wake gate (which draws from VDDD), and
 reads each block's supply current; its rows hold the budgets of the architecture. Figures
-are from the CI run of section 2, at tt. The whole IP draws 1.151 uA from VDDA and 0.024 uA
-from VDDD in the `osc` run of the same CI run.
+are from the CI run of section 2, at tt, each the mean of two windows of two periods that
+agree within 1 % (10 % for the output stage, whose current flows in the CLKR edges). The
+whole IP draws 1.151 uA from VDDA and 0.024 uA from VDDD in the `osc` run of the same CI
+run.
 
 | block | budget | tt |
 |---|---|---|
 | ptat | ≤ 400 nA | 366.8 |
 | trim | ≤ 300 nA | 254.5 |
 | core | ≤ 600 nA | 513.5 |
-| out | ≤ 50 nA | 15.56 |
+| out | ≤ 50 nA | 15.09 |
 
 ## 4. Ports
 
@@ -216,58 +218,61 @@ against the limit of 5 % (`f_sigma` takes 30 samples in CI: 3.72 %).
 
 ## 8. Run time
 
-The CI run of section 2 (revision a004dfe, a clean clone, an empty HOME, 8 cores and no
-other simulation on the machine) took 1604 s in all, under the 30 minutes that it is
-allowed: the build with the stock flow (67 s for the flow), 1512 s for `signoff run
-signoff/sevclk.toml` (1241 s of bench runs and 271 s of planted faults) and 21 s for
-`signoff/sevclk_core.toml`, with the gate bench on kit cells and the Tcl tests running beside
-the sign-off. Two later fresh-clone runs of the same benches took 1635 s (revision
-8f048f4) and 1804 s (revision 7ab96d2, whose `osc` and core trim-search windows also check
-that they have settled, with the same figures but 100.268 kHz for the core's `f_trimmed`),
-so the run sits at the edge of its 30 minutes and varies by about a tenth with the machine.
-The table lists the number of runs of each bench and the wall time of its longest run in
-the run of revision a004dfe, which `.ci/run` prints from the run folders.
+The CI run of section 2 (revision 4c8f250, a clean clone, an empty HOME, 8 cores and no
+other simulation on the machine) took 1372 s in all, under the 30 minutes that it is
+allowed: the build with the stock flow, 1265 s for `signoff run signoff/sevclk.toml`
+(1062 s of bench runs and 202 s of planted faults) and 25 s for `signoff/sevclk_core.toml`,
+with the gate bench on kit cells and the Tcl tests running beside the sign-off. Three
+earlier runs of the benches before this revision took 1604 to 1804 s. The table lists the
+number of runs of each bench and the wall time of its longest run, which `.ci/run` prints
+from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| osc | 36 | 540 |
-| wake | 3 | 720 |
-| wake_start | 1 | 96 |
-| wake_ramp | 2 | 403 |
-| trim | 3 | 197 |
-| model | 3 | 86 |
-| drift | 18 | 42 |
-| ptat_start | 4 | 53 |
+| wake | 3 | 746 |
+| osc | 36 | 389 |
+| wake_ramp | 2 | 356 |
+| trim | 3 | 122 |
+| wake_start | 1 | 97 |
+| model | 3 | 91 |
+| ptat_start | 4 | 52 |
+| drift | 18 | 35 |
 | blocks | 1 | 27 |
-| ptat_loop | 3 | 9 |
-| pd | 1 | 4 |
-| logic, flow | 1 each | 1 or less |
-| trim (core configuration) | 1 | 16 |
+| ptat_loop | 3 | 8 |
+| pd | 1 | 6 |
+| logic, flow | 1 each | 0 |
+| trim (core configuration) | 1 | 21 |
 
 The decks that hold the wake gate (the `osc` bench's nominal runs, `wake`, `wake_start`,
 `wake_ramp` and `pd`) need `trtol=1 chgtol=1e-18` for the kit's flip-flops and set the run
-time; the clock generator's own runs (`drift`, `trim`, `blocks`, the mismatch samples and the
-model's transistor run) keep ngspice's default tolerances and run about ten times faster
-(`doc/failures.rst`, section 5.10). signoff starts the runs in the order of the rows, so the
-project's rows of the longest runs come first among its own.
+time. The `osc` bench takes the window fixture in a second transient of its own at the
+default tolerances, and the clock generator's own runs (`drift`, `trim`, `blocks`, the
+mismatch samples and the model's transistor run) keep ngspice's default tolerances, the
+frequency runs among them with a 50 ns step (design failure notes, section 5.10). signoff
+starts the runs in the order of the rows, so the project's rows of the longest runs come
+first among its own.
 
 ## 9. Known limits of this revision
 
-- The comparator delay is 1.16 to 1.89 us, 54 to 64 % of the period, against the
+- The comparator delay is 1.02 to 1.89 us, 50 to 64 % of the period, against the
   architecture's budget of 5 % (the CI run of section 2). It is set by the time the idle
   cell node takes to travel to the loop's turn-on level once the ramp passes the static
-  trip point, and it goes only as the square root of the node capacitance and the tail
-  current. Four ideas were tried at this cause (`doc/failures.rst`, section 1.9), and the
-  row stays open with its figure. For the same reason Ct is 7.3 pF rather than about
-  10 pF, which `signoff/pending` lists.
-- The largest trim step is 3.58 to 3.63 % against 3 %, because the untracked delay bends
-  the trim law (untracked part −16.3 % of the period at tt in the same run,
-  `doc/failures.rst`, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.3 to
-  22.6 % up) is met at every corner.
-- The split of the period into window and delay in the `osc` bench moves with the time
-  step (at tt, 33.5 mV and 1.63 us at the bench's 20 ns step, 46.6 mV and 1.24 us at
-  50 ns, in runs from EN low) and with the fixture's start: with EN high from the
-  operating point, the CI run of section 2 reads 44.1 mV and 1.35 us at tt, and `td_share`
-  moved from 65.4, 48.4 and 61.1 % to 54.4, 63.8 and 57.9 % at tt, slow and fast. The
-  figure is known to about a quarter of itself. The model fits its delay from the block
-  periods instead (`doc/failures.rst`, section 5.9).
+  trip point. Past that point only the pair's excess current, about 0.92 I0 f t², moves
+  the node, which must cover at least the 130 mV between the 1 % level that keeps the
+  window's kT/q law and the level where the loop regenerates, so a 70 fF node on a
+  320 nA tail cannot switch in under about 560 ns, 22 % of the period. Four ideas were
+  tried at this cause, and a review of the bound with a cell bench found no sizing, clamp
+  or feedback that meets the budget at every corner within the supply limit (design
+  failure notes, section 1.9; design review, section 7). The row stays open with its
+  figure. For the same reason Ct is 7.3 pF rather than about 10 pF, which
+  `signoff/pending` lists.
+- The largest trim step is 3.56 to 3.62 % against 3 %, because the untracked delay bends
+  the trim law (untracked part −16.3 % of the period at tt in the same run, design failure
+  notes, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.4 to 22.7 % up) is
+  met at every corner.
+- The split of the period into window and delay in the `osc` bench depends on the
+  fixture's history: at slow, 27 C and 1.8 V its window read 47.0 mV with its Ct started
+  at 0.45 V and 31.8 mV started at 0.55 V, and at tt `td_share` read 54.4 % with the
+  fixture in the DUT's transient and 50.0 % in a transient of its own, with thresholds
+  within 0.3 mV. The figure is known to about a quarter of itself. The model fits its delay
+  from the block periods instead (design failure notes, section 5.9).
