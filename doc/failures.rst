@@ -157,6 +157,28 @@ fix. Entries are grouped by block.
    6.67 is needed, so no value of A meets both rows. A = 11 is kept, because
    it meets the range at every corner and puts the tail at 76 units.
 
+   With the cell of w=0.42 l=8 units and the extracted core, larger A was
+   run later with the 16-code ``trim`` bench (revision 4c8f250 and copies of
+   it). Units of half the current (l=16 or l=20) keep the tail near its 76
+   units at code 8, and w=0.7 units came out stronger than their width.
+
+   ================  ======  ===========  ============  ==========  =====
+   ITAIL law         f8      step max     range down    range up    ratio
+   ================  ======  ===========  ============  ==========  =====
+   11 + code         100.4   3.59 %       27.53 %       22.64 %     6.31
+   19 + code         110.0   2.96 %       23.05 %       19.97 %     6.75
+   19 + code, w=0.7  108.8   2.96 %       23.09 %       19.92 %     6.73
+   30 + code, l=16   100.3   2.67 %       20.67 %       17.97 %     6.73
+   38 + code, l=20   99.5    2.54 %       19.72 %       16.90 %     6.66
+   ================  ======  ===========  ============  ==========  =====
+
+   Above A = 15 the ratio passes 6.67 but by about 1 %, and the range falls
+   with it, so the bank's fixed part and unit would have to move the whole
+   law by a few percent with that 1 % to spare. At slow and fast the w=0.7
+   law read 2.95 and 2.91 % with 20.02 and 19.62 %: the corners move the
+   scale of the law by 2 %, so no one scale puts the range over 20 % and
+   the step under 3 % at all three.
+
 2. PTAT core
 ============
 
