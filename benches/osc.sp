@@ -138,24 +138,59 @@ if sampled = 0
   alter vfoff dc = 0
   option trtol=7 chgtol=1e-14
 
-  * an upper trip, then a lower trip and its turnaround
+  * The fixture's first trips depend on where its Ct started, so it cycles
+  * until two cycles in a row give thresholds within 0.5 mV, and the later
+  * one, with its turnaround, is taken. No settled pair by the eighth cycle
+  * fails the run.
   stop when time > 1u
   tran 20n 400u
   delete all
-  stop when v(fix_vo) > $&vh_start
-  resume
-  delete all
-  stop when v(fix_vo) < $&vh_start
-  resume
-  delete all
+  let cycle = 0
+  let fixture_settled = 0
+  while cycle < 8
+    stop when v(fix_vo) > $&vh_start
+    resume
+    delete all
+    stop when v(fix_vo) < $&vh_start
+    resume
+    delete all
+    let cycle = cycle + 1
+    if time[length(time) - 1] > 390u
+      break
+    end
+    let hi_now = 1e30
+    let lo_now = 1e30
+    let up_now = 1e30
+    let down_now = 1e30
+    * a let vector is a copy of the data so far, so it is taken anew
+    let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
+    meas tran up_now   when v(fix_vo)=vh_start rise=$&cycle from=1u
+    meas tran down_now when v(fix_vo)=vh_start fall=1 from=up_now
+    meas tran hi_now find u_fix at=up_now
+    meas tran lo_now find u_fix at=down_now
+    if hi_now >= 1e30 or lo_now >= 1e30
+      echo "ERROR: the fixture's thresholds of cycle $&cycle were not measured"
+      quit 1
+    end
+    if cycle > 1
+      if abs(hi_now - hi_before) < 0.5m and abs(lo_now - lo_before) < 0.5m
+        let fixture_settled = 1
+        break
+      end
+    end
+    let hi_before = hi_now
+    let lo_before = lo_now
+  end
+  if fixture_settled = 0
+    echo "ERROR: the fixture's thresholds did not settle within 0.5 mV in 8 cycles"
+    quit 1
+  end
+  set fixture_cycle = "$&cycle"
+  echo "fixture_cycles = $&cycle"
   let t_end = time[length(time) - 1] + 5u
   stop when time > $&t_end
   resume
   delete all
-  if time[length(time) - 1] > 399u
-    echo "ERROR: the fixture did not trip both ways"
-    quit 1
-  end
 else
 
   * --------------------------------------------------------------------
@@ -243,7 +278,7 @@ foreach name $fixture
 end
 let vh = 0.5*@vdda[dc]
 let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
-meas tran fix_up    when v(fix_vo)=vh rise=1 from=1u
+meas tran fix_up    when v(fix_vo)=vh rise=$fixture_cycle from=1u
 meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
 meas tran u_hi_trip find u_fix at=fix_up
 meas tran u_lo_trip find u_fix at=fix_down
