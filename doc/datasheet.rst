@@ -306,21 +306,21 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - td_share
      - ≤ 5 %
-     - 50.02
-     - 64.01
-     - 50.81
+     - 51.37
+     - 50.27
+     - 52.71
      - core extracted
    * - comparator_pair_headroom
      - ≥ 90 mV
-     - 393.1
-     - 208.5
-     - 567.6
+     - 392.4
+     - 223.8
+     - 565.4
      - core extracted
    * - comparator_tail_headroom
      - ≥ 90 mV
-     - 142.6
-     - 134.9
-     - 153.7
+     - 143.1
+     - 134.8
+     - 154
      - core extracted
    * - ptat_current
      - ≤ 400 nA
@@ -347,7 +347,7 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - –
      - core extracted
 
-All figures come from one run: ``.ci/run`` in a clean clone of revision 4c8f250 with an
+All figures come from one run: ``.ci/run`` in a clean clone of revision 954af03 with an
 empty HOME, made on 2026-12-26 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
 netlist written by OpenROAD from the routed database). ``core extracted`` marks a
 transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
@@ -378,7 +378,7 @@ The curves of frequency against temperature, code and supply come from the real-
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
 figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
-revision 4c8f250 named in section 4, plotted by ``scripts/plot_wake.tcl``.
+revision 954af03 named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -491,10 +491,10 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.02 to 1.89 us, so 4 td is 50 to 64 % of the period against
+The comparator delay td is 1.05 to 1.49 us, so 4 td is 50 to 53 % of the period against
 a budget of 5 % (row ``td_share``, CI run of section 4). The window fixture that splits the
-period into window and delay moves that figure by about a quarter with its time step and
-its history. The delay is set by the time that the idle node of the cell takes to reach the
+period into window and delay takes its thresholds from two of its cycles that agree within
+0.5 mV, and the split still moves with the time step. The delay is set by the time that the idle node of the cell takes to reach the
 loop's turn-on level once the ramp passes the static trip point. Only the pair's excess
 current moves the node there, so a 70 fF node on a 320 nA tail at 100 kHz needs at least
 about 560 ns, 22 % of the period, and a review of that bound with a bench of the cell found

@@ -430,8 +430,10 @@ the runs named in each row; no reader outside the change took part.
        0.3 mV at tt. Started at 0.55 V instead of 0.45 V, the fixture's
        window at slow, 27 C and 1.8 V moved from 47.0 to 31.8 mV.
      - td_share depends on the fixture's history
-     - None; the fixture keeps its 0.45 V start, the row is open, and the
-       model takes its delay from the block periods.
+     - The fixture's first cycle was not settled (design failure notes,
+       section 5.13). Its thresholds are now taken from two cycles in a
+       row that agree within 0.5 mV, which gave 51.4, 50.3 and 52.7 % at
+       tt, slow and fast (revision 954af03).
      - ``osc`` at every corner.
 
 7. Review of the delay bound

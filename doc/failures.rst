@@ -500,6 +500,19 @@ fix. Entries are grouped by block.
    50 ns step, which took a sample from 55 to 30 s and read f 0.1 % higher
    at tt, and the 16-code trim 3.59 % for its largest step against 3.63 %.
 
+5.13 Fixture thresholds from its first cycle
+   The osc bench took the fixture's thresholds from its first upper and
+   lower trips after Ct of the fixture started at 0.45 V. That cycle is not
+   settled: at slow the upper threshold read 19.9 mV in the first cycle and
+   24.3 mV in the second, and td_share 64.0 % against 50.3 % once settled.
+   The fixture now cycles until two cycles in a row give thresholds within
+   0.5 mV (two to four cycles at the three corners) and takes the later
+   one. A first version of the check passed on two failed measurements,
+   because a let vector in an ngspice control block is a copy of the data
+   so far, so the fixture's ramp vector, taken before the run, held its
+   first microsecond alone. The vector is taken anew each cycle, and a
+   threshold that is not measured fails the run.
+
 5.11 Block currents from an unsettled window
    The ``blocks`` bench averaged each block's supply current over four
    periods from 110 us and did not show that the circuit had settled. It now

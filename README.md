@@ -84,15 +84,15 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 | clkr_fall | ≤ 5 ns | 0.4 | 0.47 | 0.54 | core extracted |
 | ptat_start_fast_low_supply | ≥ 1  | – | – | 1 | schematic |
 | ptat_tail_headroom | ≥ 100 mV | 743.8 | 386.4 | 1157 | schematic |
-| td_share | ≤ 5 % | 50.02 | 64.01 | 50.81 | core extracted |
-| comparator_pair_headroom | ≥ 90 mV | 393.1 | 208.5 | 567.6 | core extracted |
-| comparator_tail_headroom | ≥ 90 mV | 142.6 | 134.9 | 153.7 | core extracted |
+| td_share | ≤ 5 % | 51.37 | 50.27 | 52.71 | core extracted |
+| comparator_pair_headroom | ≥ 90 mV | 392.4 | 223.8 | 565.4 | core extracted |
+| comparator_tail_headroom | ≥ 90 mV | 143.1 | 134.8 | 154 | core extracted |
 | ptat_current | ≤ 400 nA | 366.8 | – | – | core extracted |
 | trim_current | ≤ 300 nA | 254.5 | – | – | core extracted |
 | core_current | ≤ 600 nA | 513.5 | – | – | core extracted |
 | out_current | ≤ 50 nA | 15.09 | – | – | core extracted |
 
-All figures come from one run: `.ci/run` in a clean clone of revision 4c8f250 with an empty
+All figures come from one run: `.ci/run` in a clean clone of revision 954af03 with an empty
 HOME, on 2026-12-26 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
 written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step` and
 `td_share`, the two rows of `signoff/pending`, and its planted faults were all caught.
@@ -218,30 +218,31 @@ against the limit of 5 % (`f_sigma` takes 30 samples in CI: 3.72 %).
 
 ## 8. Run time
 
-The CI run of section 2 (revision 4c8f250, a clean clone, an empty HOME, 8 cores and no
-other simulation on the machine) took 1372 s in all, under the 30 minutes that it is
-allowed: the build with the stock flow, 1265 s for `signoff run signoff/sevclk.toml`
-(1062 s of bench runs and 202 s of planted faults) and 25 s for `signoff/sevclk_core.toml`,
-with the gate bench on kit cells and the Tcl tests running beside the sign-off. Three
-earlier runs of the benches before this revision took 1604 to 1804 s. The table lists the
+The CI run of section 2 (revision 954af03, a clean clone, an empty HOME, 8 cores and no
+other simulation on the machine) took 1386 s in all, under the 30 minutes that it is
+allowed: the build with the stock flow, 1284 s for `signoff run signoff/sevclk.toml`
+(1076 s of bench runs and 207 s of planted faults) and 24 s for `signoff/sevclk_core.toml`,
+with the gate bench on kit cells and the Tcl tests running beside the sign-off. Two runs
+of revisions 4c8f250 and e32914c, before the fixture's settle check, took 1372 and 1355 s,
+and three runs before the run-time changes of 4c8f250 took 1604 to 1804 s. The table lists the
 number of runs of each bench and the wall time of its longest run, which `.ci/run` prints
 from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| wake | 3 | 746 |
-| osc | 36 | 389 |
-| wake_ramp | 2 | 356 |
-| trim | 3 | 122 |
-| wake_start | 1 | 97 |
-| model | 3 | 91 |
+| wake | 3 | 759 |
+| osc | 36 | 416 |
+| wake_ramp | 2 | 370 |
+| trim | 3 | 123 |
+| wake_start | 1 | 98 |
+| model | 3 | 95 |
 | ptat_start | 4 | 52 |
-| drift | 18 | 35 |
-| blocks | 1 | 27 |
+| drift | 18 | 34 |
+| blocks | 1 | 28 |
 | ptat_loop | 3 | 8 |
-| pd | 1 | 6 |
-| logic, flow | 1 each | 0 |
-| trim (core configuration) | 1 | 21 |
+| pd | 1 | 5 |
+| logic, flow | 1 each | 1 or less |
+| trim (core configuration) | 1 | 19 |
 
 The decks that hold the wake gate (the `osc` bench's nominal runs, `wake`, `wake_start`,
 `wake_ramp` and `pd`) need `trtol=1 chgtol=1e-18` for the kit's flip-flops and set the run
@@ -254,7 +255,7 @@ first among its own.
 
 ## 9. Known limits of this revision
 
-- The comparator delay is 1.02 to 1.89 us, 50 to 64 % of the period, against the
+- The comparator delay is 1.05 to 1.49 us, 50 to 53 % of the period, against the
   architecture's budget of 5 % (the CI run of section 2). It is set by the time the idle
   cell node takes to travel to the loop's turn-on level once the ramp passes the static
   trip point. Past that point only the pair's excess current, about 0.92 I0 f t², moves
@@ -270,9 +271,9 @@ first among its own.
   the trim law (untracked part −16.3 % of the period at tt in the same run, design failure
   notes, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.4 to 22.7 % up) is
   met at every corner.
-- The split of the period into window and delay in the `osc` bench depends on the
-  fixture's history: at slow, 27 C and 1.8 V its window read 47.0 mV with its Ct started
-  at 0.45 V and 31.8 mV started at 0.55 V, and at tt `td_share` read 54.4 % with the
-  fixture in the DUT's transient and 50.0 % in a transient of its own, with thresholds
-  within 0.3 mV. The figure is known to about a quarter of itself. The model fits its delay
-  from the block periods instead (design failure notes, section 5.9).
+- The split of the period into window and delay in the `osc` bench rests on the
+  fixture's thresholds, now taken from two of its cycles in a row that agree within
+  0.5 mV. Its first cycle was not settled, and earlier revisions read `td_share` from it
+  (64.0 % at slow against 50.3 % settled, design failure notes, section 5.13). The split
+  also moves with the time step, so the model fits its delay from the block periods
+  instead (design failure notes, section 5.9).
