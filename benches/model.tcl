@@ -123,7 +123,7 @@ foreach block_temp $temps {
     }
     set start [format %.4f [expr {[dict get $row vref] - 0.03}]]
     set log [run_deck block_t$block_temp model_block.sp \
-        [list {*}[bits 8] TAIL_UNITS 19 TEMP $block_temp FIX_START $start \
+        [list {*}[bits 8] TAIL_UNITS 28 TEMP $block_temp FIX_START $start \
               T_START [expr {max(40, [dict get $row t_read_us] - 10)}]]]
     set figures [deck_figures $log {f_block_khz window_mv td_ns duty t_ready_us t_first_us
                                     ichg_na idis_na}]

@@ -13,16 +13,21 @@ sevclk model: period, window and delay of the blocks on their own bias
 * --------------------------------------------------------------------------
 * Window fixture on the blocks' own bias
 * --------------------------------------------------------------------------
-* As in the osc bench: a second core on VREF, its tail fed by unit copies of
-* the bank (11 + code) and its ramp by eight units, trips on its static
-* window once it is switched onto VREF.
+* As in the osc bench: a second core, its tail fed by the trim's copy units
+* (20 + code) and its ramp by eight bank units, trips on its static window
+* on a replica of VREF's stack, which the fixture core biases from its ITAIL.
 .param tail_units = @TAIL_UNITS@
 .param ramp_units = 8
 vfix   vdd_fix 0 {vdd}
 xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-xftail fix_itail vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={tail_units} m={tail_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xftail fix_itail vbp vdd_fix vdd_fix sevclk_trim_copy m={tail_units}
 xfchg  fix_csrc  vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdis  fix_dsnk  xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xfvr3  fix_vref fix_vref fix_vr3 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr2  fix_vr3  fix_vref fix_vr2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr1  fix_vr2  fix_vref fix_vr1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr0  fix_vr1  fix_vref 0       0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 vfon   fix_on_drive  0 0
 vfoff  fix_off_drive 0 {vdd}
@@ -30,7 +35,6 @@ rfon   fix_on_drive  fix_on  1k
 rfoff  fix_off_drive fix_off 1k
 cfon   fix_on  0 20f
 cfoff  fix_off 0 20f
-xfsref fix_vref fix_on  vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfschg fix_ichg fix_off fix_csrc vdd_fix sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -43,7 +47,7 @@ xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 .control
 set num_threads=1
 option temp=@TEMP@
-save v(ena) v(rdy) v(clkr) v(vo) v(vref) v(xcore.ct) v(xfix.ct) v(fix_vo) i(vmchg) i(vmdis)
+save v(ena) v(rdy) v(clkr) v(vo) v(vref) v(xcore.ct) v(xfix.ct) v(fix_vo) v(fix_vref) i(vmchg) i(vmdis)
 let vh_start = 0.5*@vdda[dc]
 
 * ----------------------------------------------------------------------
@@ -99,7 +103,7 @@ foreach name $measured $fixture $tracked
 end
 let vh = 0.5*@vdda[dc]
 let u_dut = v(xcore.ct) - v(vref)
-let u_fix = v(xfix.ct) - v(vref)
+let u_fix = v(xfix.ct) - v(fix_vref)
 
 * ----------------------------------------------------------------------
 * Blocks: start, period, duty and bank currents

@@ -9,15 +9,15 @@ sevclk osc: gated clock frequency, current, window and comparator delay at code 
 * --------------------------------------------------------------------------
 * Bank copies and replica sizes
 * --------------------------------------------------------------------------
-* ITAIL at code 8 in units of the bank, now (11 + code)
-.param tail_units = 19
+* ITAIL at code 8 in the trim's copy units, (20 + code)
+.param tail_units = 28
 .param ramp_units = 8
 * the core's input pair and tail unit, and the tail's units per ITAIL
-.param pair_w = 4
+.param pair_w = 16
 .param pair_l = 1
 .param tail_w = 2
 .param tail_l = 4
-.param tail_mult = 4
+.param tail_mult = 9
 
 * --------------------------------------------------------------------------
 * Supplies and pins
@@ -52,25 +52,32 @@ cload  clk 0 10f
 * --------------------------------------------------------------------------
 * Window fixture on the circuit's own bias
 * --------------------------------------------------------------------------
-* A second core on the DUT's VREF, with its tail fed by unit copies of the
-* bank on VBP and its ramp by a few units, trips on its static window. It
-* has its own supply to keep its current out of idd_ua.
+* A second core, with its tail fed by the trim's own copy units on VBP and
+* its ramp by a few bank units, trips on its static window. It has its own
+* supply to keep its current out of idd_ua.
 vfix   vdd_fix 0 {vdd}
 xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-xftail fix_itail xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={tail_units} m={tail_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xftail fix_itail xdut.xgen.vbp vdd_fix vdd_fix sevclk_trim_copy m={tail_units}
 xfchg  fix_csrc  xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdis  fix_dsnk  xdut.xgen.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VREF moves with the DUT's own ramp and is loaded by any gate, so the
-* fixture is switched onto it only in a second run, after the DUT's figures
-* have been taken. Ct of the fixture starts from its initial voltage.
+* The fixture's reference is a replica of VREF's diode stack, biased by
+* the fixture core from its ITAIL as the DUT's is: the DUT's VREF steps at
+* each of its decisions, which would move the fixture's slow trips.
+xfvr3  fix_vref fix_vref fix_vr3 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr2  fix_vr3  fix_vref fix_vr2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr1  fix_vr2  fix_vref fix_vr1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfvr0  fix_vr1  fix_vref 0       0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* The fixture's ramp is switched on only in a second run, after the DUT's
+* figures have been taken. Ct of the fixture starts from its initial
+* voltage.
 vfon   fix_on_drive  0 0
 vfoff  fix_off_drive 0 {vdd}
 rfon   fix_on_drive  fix_on  1k
 rfoff  fix_off_drive fix_off 1k
 cfon   fix_on  0 20f
 cfoff  fix_off 0 20f
-xfsref fix_vref fix_on  xdut.xgen.vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfschg fix_ichg fix_off fix_csrc vdd_fix sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ic v(xfix.ct)=0.45
@@ -89,7 +96,7 @@ xfsdis fix_idis fix_on  fix_dsnk 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xrtail rtail fix_itail 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} mult={tail_mult} m={tail_mult} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrmin  rtail rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrmout rpair rtail vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpair rpair rpair 0 0 sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
 
 * A mismatch sample's fixture core draws its own mismatch, so its window is
 * not the DUT's. Such a run takes the DUT's own figures only.
@@ -102,14 +109,14 @@ set num_threads=1
 let vh_start = 0.5*@vdda[dc]
 
 * ----------------------------------------------------------------------
-* DUT alone until its fifth CLK rising edge after 40 us, then the fixture
+* DUT alone until its fifth CLK rising edge after 100 us, then the fixture
 * ----------------------------------------------------------------------
 let sampled = mc_sample
 if sampled = 0
   save v(clk) v(xdut.clkr) v(xdut.xgen.vo) i(vdda) i(vddd) v(xdut.xgen.vref)
   save v(xdut.xgen.xcore.ct) v(xdut.xgen.xcore.d1) v(xdut.xgen.xcore.d2) v(xdut.xgen.xcore.tail)
-  save v(xfix.ct) v(fix_vo)
-  stop when time > 40u
+  save v(xfix.ct) v(fix_vo) v(fix_vref)
+  stop when time > 100u
   tran 20n 400u
   delete all
   let edges = 0
@@ -163,7 +170,7 @@ if sampled = 0
     let up_now = 1e30
     let down_now = 1e30
     * a let vector is a copy of the data so far, so it is taken anew
-    let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
+    let u_fix = v(xfix.ct) - v(fix_vref)
     meas tran up_now   when v(fix_vo)=vh_start rise=$&cycle from=1u
     meas tran down_now when v(fix_vo)=vh_start fall=1 from=up_now
     meas tran hi_now find u_fix at=up_now
@@ -277,7 +284,7 @@ foreach name $fixture
   let $name = 1e30
 end
 let vh = 0.5*@vdda[dc]
-let u_fix = v(xfix.ct) - v(xdut.xgen.vref)
+let u_fix = v(xfix.ct) - v(fix_vref)
 meas tran fix_up    when v(fix_vo)=vh rise=$fixture_cycle from=1u
 meas tran fix_down  when v(fix_vo)=vh fall=1 from=fix_up
 meas tran u_hi_trip find u_fix at=fix_up
@@ -319,11 +326,11 @@ let u_dut = v(xdut.xgen.xcore.ct) - v(xdut.xgen.vref)
 * ----------------------------------------------------------------------
 * DUT: frequency, current, ramp and CLKR edges
 * ----------------------------------------------------------------------
-meas tran tc1 when v(clk)=vh rise=1 from=40u
-meas tran tc_mid when v(clk)=vh rise=3 from=40u
-meas tran tc2 when v(clk)=vh rise=5 from=40u
-meas tran tr1 when v(xdut.clkr)=vh rise=1 from=40u
-meas tran tr2 when v(xdut.clkr)=vh rise=5 from=40u
+meas tran tc1 when v(clk)=vh rise=1 from=100u
+meas tran tc_mid when v(clk)=vh rise=3 from=100u
+meas tran tc2 when v(clk)=vh rise=5 from=100u
+meas tran tr1 when v(xdut.clkr)=vh rise=1 from=100u
+meas tran tr2 when v(xdut.clkr)=vh rise=5 from=100u
 meas tran ia avg i(vdda) from=tc1 to=tc2
 meas tran id avg i(vddd) from=tc1 to=tc2
 meas tran ct_max max v(xdut.xgen.xcore.ct) from=tc1 to=tc2
@@ -396,14 +403,14 @@ end
 * The gate must be open over the window: CLK carries the same five CLKR
 * rising edges, each within a microsecond
 if abs(tc1 - tr1) > 1u or abs(tc2 - tr2) > 1u
-  echo "ERROR: CLK does not carry the five CLKR edges after 40 us"
+  echo "ERROR: CLK does not carry the five CLKR edges after 100 us"
   quit 1
 end
 
 * The frequency is taken settled: its two halves of two periods each agree
 * within 0.2 %
 if abs((tc2 - tc_mid)/(tc_mid - tc1) - 1) > 0.002
-  echo "ERROR: the frequency has not settled within 0.2 % after 40 us"
+  echo "ERROR: the frequency has not settled within 0.2 % after 100 us"
   quit 1
 end
 if sampled = 0

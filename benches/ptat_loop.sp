@@ -17,9 +17,15 @@ xdut  vddblk 0 ena enab vbp vref rdy sevclk_ptat
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-* 160 unit gates of the rest of the IP at code 15 (banks, ITAIL copy,
-* start boost, output bias), drains at VSS
-xload 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=160 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The trim block itself at code 15, its outputs held near their running
+* levels: its banks and copy stacks are most of VBP's load.
+xtrim vdda 0 ena enab vbp 0 vdda vdda vdda vdda ichg idis itail sevclk_trim
+vichg ichg 0 0.7
+vidis idis 0 0.7
+xitail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start boost and output bias, in unit gates, drains at VSS
+xload 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvbp  vbp  0 30f
 cvref vref 0 10f
 cenab enab 0 30f

@@ -36,7 +36,10 @@ xdut   vdda 0 ena t3 t2 t1 t0 clkr rdy sevclk_clkgen
 xclkr1 clkr 0 0 vddd vddd clkr_regs sky130_fd_sc_hd__clkbuf_4
 xclkr2 clkr 0 0 vddd vddd clkr_net  sky130_fd_sc_hd__clkbuf_4
 
-.option method=gear
+* At the default reltol single periods move by up to 0.1 %, which moves a
+* step by up to 0.1 points, more than the 0.06 points between the bank's
+* 2.94 % step and the 3 % limit.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -51,15 +54,18 @@ let vh = 0.5*vhigh
 * at a time keeps that kick small. The transient stops at every CLKR rising
 * edge. From the first edge after the change on, the last periods are split
 * into a check window and a measured window, and the code is done once
-* their mean periods agree within 0.1 %. Code 0 also waits out the start.
+* their mean periods agree within 0.02 %.
 set order = ( 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 )
 set check = 2
 set measured = 3
-set tolerance = 0.001
-set edges_max = 24
-* from the operating point, where CLKR may stand high, to the first rise
-stop when time > 1u
-tran 50n 2m
+set tolerance = 0.0002
+set edges_max = 40
+* From the operating point, where CLKR may stand high, to the first rise
+* after 200 us. The bias settles from the start over about 200 us with a
+* tail that two windows a few periods apart do not see, which read code 1
+* 0.07 % high at tt.
+stop when time > 200u
+tran 50n 3m
 delete all
 stop when v(clkr) < $&vh
 resume
@@ -87,7 +93,7 @@ foreach code $order
     delete all
     stop when v(clkr) > $&vh
     resume
-    if time[length(time) - 1] > 1.999m
+    if time[length(time) - 1] > 2.999m
       echo "ERROR: the transient ended before code $code settled"
       quit 1
     end

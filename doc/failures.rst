@@ -179,6 +179,75 @@ fix. Entries are grouped by block.
    scale of the law by 2 %, so no one scale puts the range over 20 % and
    the step under 3 % at all three.
 
+1.13 Period that did not follow 1/Itune
+   The core was rebuilt so that every time in the loop follows Itune:
+   ITAIL is a copy of the bank with the same code law, VREF's diode stack
+   takes its current from ITAIL, and the input pair is w=16 l=1 with
+   half-width dummies on the opposite cell nodes. The untracked part u
+   of the period (``trim.untracked_pct``, T = a/(26 + code) + b through
+   codes 0 and 15) was read at tt, slow and fast, first on the schematic
+   with a three-code copy of the ``trim`` bench and with separate
+   steady-state runs of codes 0, 8 and 15, then with the 16-code bench on
+   the extracted core. Each step below was a different idea at the cause.
+
+   ==============================================  ===================  =====================
+   change                                          u tt / slow / fast   what it showed
+   ==============================================  ===================  =====================
+   ITAIL (26 + code) in stacks of eight bank       13.4 / 13.4 / 14.0   VREF on a fixed stack
+   units, VREF on its old fixed two units                               kicks by 21 mV pp
+   VREF replaced by an ideal source                8.3 / 8.4 / 9.5      the rest is the cell
+   VREF on (26 + code) stacks of sixteen units     7.9 / 8.0 / 12.0     the copy tracks; fast
+                                                                        code 15 kicked 36 mV
+   ITAIL law (20 + code), the plan's slope         1.6 / 0.6 / 3.0      spread 2.4 points
+   same with the ideal VREF (19 + code)            -0.6 / -1.3 / 1.2    spread is the cell's
+   cell units w=1 l=2 near moderate inversion      -2.0 / -2.3 / -0.9   spread 1.4, f_sigma
+                                                                        5.5 % over 30 samples
+   narrow copy units, law (20.5 + code)            0.4 / 0.9 / 1.5      spread 1.1
+   cell units w=1 l=4, law (20 + code)             0.2 / -0.4 / 1.7     spread 2.1, f_sigma
+                                                                        4.2 %
+   ==============================================  ===================  =====================
+
+   The cell's w=0.42 l=8 units ran in strong inversion, so the idle node's
+   travel to the trip point grew with the square root of the current and
+   td Itune grew over the codes, differently at each corner. Units with
+   ten times the W/L travel less and grow less, and l=4 rather than l=2
+   keeps their ratio's mismatch inside ``f_sigma``.
+
+   The 16-code bench at first read single codes up to 1 % off a smooth
+   law (largest step 3.3 to 3.6 %). That was the bench's settle check
+   (benches 5.14), but it was taken at first for the load of the copy
+   stacks, about a thousand w=1 l=8 unit gates on VBP and the gate lines,
+   and copy units of eight w=0.42 l=8 devices in series were tried. Narrow
+   devices carry far more than their W/L, about a fifth of Iu on 27 um2
+   of gate, but their threshold differs from the bank unit's, so their
+   share of the bank moves with temperature and process. With them the
+   ``drift`` bench read -15.6 to 13.1 % at slow and -10.5 to 9.6 % at tt.
+   The copy unit is again eight w=1 l=8 bank units in series. The
+   reference copy for VREF, (26 + code) stacks of sixteen, then loaded
+   VBP so that the loop's phase margin fell to 51.9 degrees at fast, so
+   VREF's stack now takes its current from the core, 1.5 ITAIL from a
+   half-width tail unit and a 1:3 PMOS mirror. VREF's recovery is part of
+   td: at 0.5 ITAIL the extracted core ran 3.3 % slower than at ITAIL.
+
+   On the extracted core the 16-code bench, at a settle tolerance of
+   0.02 % and reltol 1e-4 (benches 5.14), gave:
+
+   ==============  =====================  ====================  ====================
+   ITAIL law       u tt / slow / fast     step max              range up
+   ==============  =====================  ====================  ====================
+   20 + code       -0.96 / -0.61 / -0.25  3.06 / 3.00 / 3.00    20.49 / 20.33 / 20.41
+   20.5 + code     -0.13 / 0.11 / 0.70    3.00 / 2.99 / 2.97    20.35 / 20.21 / 20.24
+   ==============  =====================  ====================  ====================
+
+   The first row was read at a settle tolerance of 0.1 %. In every run
+   the steps that turn bit 0 off are about 0.04 points larger than those
+   that turn it on, on the extracted core only: steady runs of codes 2,
+   3, 4, 7 and 8 gave 2.95, 3.00 and 2.99 % on the extracted core and
+   2.93, 2.94 and 2.94 % on the schematic. Gate-line switches of w=2
+   l=0.15 in place of w=0.42 l=0.5 changed neither, and the cause is not
+   found. The law was set to (21 + code) so that the steps keep a margin
+   under 3 % with the range over 20 %.
+
 2. PTAT core
 ============
 

@@ -7,18 +7,17 @@
 * --------------------------------------------------------------------------
 * Timing capacitor
 * --------------------------------------------------------------------------
-* nine 19.5 x 19.5 um MIM plates, about 6.8 pF and 0.34 pF of plate
-* fringe; code 8 lands on 100 kHz on the extracted core, with the comparator
-* delay near half the period; bottom plate (c1) on VSS
-xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* nine 22.4 x 22.4 um MIM plates, about 9.2 pF and 0.5 pF of wiring;
+* bottom plate (c1) on VSS
+xct1  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct2  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct3  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct4  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct5  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct6  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct7  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct8  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct9  ct VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Ct held at VSS in power-down
 xclamp ct ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -45,38 +44,58 @@ xvbn vob VO VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * --------------------------------------------------------------------------
 * Comparator bias
 * --------------------------------------------------------------------------
-* ITAIL, a quarter of the tail, into a one-unit diode; tail of four units
+* ITAIL into a one-unit diode, mirrored nine times into the tail
 xbd  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=9 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboff ITAIL ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VREF's diode stack (in the PTAT core) on about 1.5 ITAIL: a half-width
+* tail unit turned up 1:3 by a PMOS mirror. Its recovery after each
+* decision follows ITAIL like the rest of the comparator, and the larger
+* current shortens it.
+xvn  vrm   ITAIL VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp1 vrm   vrm   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp2 VREF  vrm   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
 * Low-VT pair in weak inversion, so the window follows n kT/q (about 50 mV
-* at typical). Its lower VGS keeps the tail near 0.2 V on a 0.65 V VREF.
-xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* at typical). w=16 keeps the inversion coefficient near 0.1 at code 15, as
+* deeper inversion would widen the window over the codes, and a wider pair
+* would load the cell nodes. The lower VGS keeps the tail near 0.3 V.
+xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Neutralising dummies: half the pair's width with drain and source on the
+* opposite cell node, so each gate sees equal and opposite overlap charge
+* from the two cell nodes and a decision does not kick VREF. Off: the gate
+* sits far below the cell node.
+xnd1 d1 VREF d1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd2 d2 ct   d2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * --------------------------------------------------------------------------
 * Four-transistor hysteresis cell, rH = 2
 * --------------------------------------------------------------------------
-* Narrow, long units in strong inversion: the ratio matches to about 2 % a
-* unit with four unit gates on each cell node. Low-VT units would sit closer
-* to their turn-on level at the trip point, so their idle diode conducts
-* there and the window loses its kT/q law at 70 C.
-xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 mult=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* w=1 l=4 units, near moderate inversion: the idle node's travel to the trip
+* point grows little with the current, so the delay follows 1/ITAIL over the
+* codes. l=4 rather than 2 halves the ratio's mismatch for f_sigma. Low-VT units
+* would sit closer to their turn-on level at the trip point, so their idle
+* diode conducts there and the window loses its kT/q law at 70 C.
+xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Output devices
 * --------------------------------------------------------------------------
 * d2 side into a diode, mirrored against the d1 side: VO high when ct is high.
-* One cell unit a side, so the output branch runs at the cell current.
-xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* w=0.5 l=3 carries about what a cell unit carries on under half its gate,
+* so the output branch runs near the cell current and loads the cell nodes
+* little.
+xo1 VO d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xo2 om d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xo3 om om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo4 VO om VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

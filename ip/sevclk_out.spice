@@ -7,7 +7,7 @@
 * --------------------------------------------------------------------------
 * Starving bias
 * --------------------------------------------------------------------------
-* one unit copy, about 4.5 nA, into a narrow NMOS diode
+* one unit copy, about 6.3 nA, into a narrow NMOS diode
 * the l=0.5 sinks give about 20 and 200 times the unit, more than their W/L ratio
 xbref nb   VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbdio nb   nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -31,9 +31,9 @@ xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * --------------------------------------------------------------------------
 * PTAT core
 * --------------------------------------------------------------------------
-* two branches of 24 units each
-xcore1 emit1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcore2 rtop  VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two branches of 17 units each, so that a unit on VBP carries about 6.3 nA
+xcore1 emit1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore2 rtop  VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1:8 pnp pair, collector and base on VSS
 xq1 VSS VSS emit1 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -60,8 +60,8 @@ xr16 seg15 emit8 VSS sky130_fd_pr__res_high_po w=0.5 l=47.4
 * --------------------------------------------------------------------------
 * Amplifier
 * --------------------------------------------------------------------------
-* tail of 4 units, 18 nA
-xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail of 3 units, 19 nA
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C.
 * 128 um2 a side holds the offset near 1.4 mV against the 54 mV dVBE.
@@ -72,11 +72,12 @@ xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.
 xld1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Second stage at 108 nA into a 24-unit diode. The diode current sets the
-* VBP pole against about 170 unit gates. The driver is short to keep stage1
-* light, and its density offset is divided by the first-stage gain.
+* Second stage at 108 nA into a 17-unit diode. The diode current sets the
+* VBP pole against the trim block's banks and copy stacks. The driver is
+* short to keep stage1 light, and its density offset is divided by the
+* first-stage gain.
 xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor, about 0.5 pF
 xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -140,8 +141,8 @@ xpass  kick     go      stage1  VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1  
 * --------------------------------------------------------------------------
 * VREF
 * --------------------------------------------------------------------------
-* two units into one diode of 80 um length, in four segments
-xvrp  VREF  VBP  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one diode of 80 um length, in four segments, fed by the core from a copy
+* of ITAIL
 xvr3  VREF  VREF vref3 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xvr2  vref3 VREF vref2 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xvr1  vref2 VREF vref1 VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -51,16 +51,18 @@ xrefoff vbn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * Charge bank: 26 fixed units and 1, 2, 4, 8 switched units
 * --------------------------------------------------------------------------
 * Units are switched at their gates, so the charge node sees the same drain
-* capacitance at every code. The unit pfet w=1 l=8 matches the core mirror.
+* capacitance at every code. The unit pfet w=1 l=8 is the PTAT core's own
+* unit, at a seventeenth of its branch, about 6.3 nA: Itune near 215 nA at
+* code 8 into a 10 pF Ct.
 xcf  ICHG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=26 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc0  ICHG gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=1 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1  ICHG gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2  ICHG gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc3  ICHG gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start boost: two w=21.25 l=1 devices carry 130 to 143 Iu, about 4 Itune,
+* start boost: two w=30 l=1 devices carry about 4 Itune,
 * because the short L mirrors well below its W/L ratio of 340 units
-xcs  boost VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=21.25 l=1 mult=2 m=2 ad=6.2 as=6.2 pd=43 ps=43
+xcs  boost VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=1 mult=2 m=2 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xcss ICHG startb boost VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xstp startb START VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstn startb START VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -77,13 +79,17 @@ xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.2
 * --------------------------------------------------------------------------
 * Comparator bias copy
 * --------------------------------------------------------------------------
-* ITAIL = (11 + code) Iu, a quarter of the comparator tail. It rises faster
-* than Itune, so the comparator delay falls close to 1/Itune over the codes.
-xtf  ITAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=11 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0  ITAIL gp0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=1 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1  ITAIL gp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2  ITAIL gp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3  ITAIL gp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=8 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ITAIL = (20 + code) copy units on the bank's own gate lines, so the
+* comparator's tail, cell and output branch follow Itune, and so does the
+* comparator delay. The fixed part is 6 units short of the bank's 26,
+* which makes the delay fall slightly faster than 1/Itune and cancels the
+* period's untracked part (trim.untracked_pct). A copy unit (below) carries
+* about a sixth of Iu.
+xtf  ITAIL VBP  VDDA VDDA sevclk_trim_copy m=20
+xt0  ITAIL gp0  VDDA VDDA sevclk_trim_copy m=1
+xt1  ITAIL gp1  VDDA VDDA sevclk_trim_copy m=2
+xt2  ITAIL gp2  VDDA VDDA sevclk_trim_copy m=4
+xt3  ITAIL gp3  VDDA VDDA sevclk_trim_copy m=8
 
 * gate-line wiring
 cvbn vbn VSS 5f
@@ -123,3 +129,19 @@ xtp out onb bias VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * off: gate line to VSS
 xoff out onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sevclk_trim_nswitch
+
+* --------------------------------------------------------------------------
+* Copy unit: eight bank units in series on one gate line
+* --------------------------------------------------------------------------
+* The bank's own device, so that the copy follows the bank over
+* temperature and process: eight in series carry about a sixth of Iu.
+.subckt sevclk_trim_copy d g s b
+xc1 d  g n1 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2 n1 g n2 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3 n2 g n3 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc4 n3 g n4 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5 n4 g n5 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc6 n5 g n6 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc7 n6 g n7 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc8 n7 g s  b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sevclk_trim_copy

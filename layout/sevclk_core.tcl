@@ -12,11 +12,14 @@
 #
 # name    device          w     l     fingers units  drain  gate   source
 set devices {
-    xin1    nfet_01v8_lvt   2     1     1       2      d1     ct     tail
-    xin2    nfet_01v8_lvt   2     1     1       2      d2     VREF   tail
+    xin1    nfet_01v8_lvt   4     1     1       4      d1     ct     tail
+    xin2    nfet_01v8_lvt   4     1     1       4      d2     VREF   tail
+    xnd1    nfet_01v8_lvt   4     1     1       2      d1     VREF   d1
+    xnd2    nfet_01v8_lvt   4     1     1       2      d2     ct     d2
     xbd     nfet_01v8       2     4     1       1      ITAIL  ITAIL  VSS
-    xbt     nfet_01v8       2     4     1       4      tail   ITAIL  VSS
+    xbt     nfet_01v8       2     4     1       9      tail   ITAIL  VSS
     xboff   nfet_01v8       0.42  0.5   1       1      ITAIL  ENAB   VSS
+    xvn     nfet_01v8       1     4     1       1      vrm    ITAIL  VSS
     xclamp  nfet_01v8       0.42  0.5   1       1      ct     ENAB   VSS
     xsd     nfet_01v8       0.42  0.3   1       1      ct     VO     IDIS
     xsdd    nfet_01v8       0.42  0.3   1       1      dumpn  vob    IDIS
@@ -29,15 +32,17 @@ set devices {
     xn1b    nfet_01v8       0.42  0.5   1       1      done   START  VSS
     xn2a    nfet_01v8       0.42  0.15  1       1      START  VO     VSS
     xn2b    nfet_01v8       0.42  0.5   1       1      START  done   VSS
-    xl1     pfet_01v8       0.42  8     1       1      d1     d1     VDDA
-    xl4     pfet_01v8       0.42  8     1       1      d2     d2     VDDA
-    xx2     pfet_01v8       0.42  8     1       2      d1     d2     VDDA
-    xx3     pfet_01v8       0.42  8     1       2      d2     d1     VDDA
-    xo1     pfet_01v8       0.42  8     1       1      VO     d1     VDDA
-    xo2     pfet_01v8       0.42  8     1       1      om     d2     VDDA
+    xl1     pfet_01v8       1     4     1       1      d1     d1     VDDA
+    xl4     pfet_01v8       1     4     1       1      d2     d2     VDDA
+    xx2     pfet_01v8       1     4     1       2      d1     d2     VDDA
+    xx3     pfet_01v8       1     4     1       2      d2     d1     VDDA
+    xo1     pfet_01v8       0.5   3     1       1      VO     d1     VDDA
+    xo2     pfet_01v8       0.5   3     1       1      om     d2     VDDA
     xsc     pfet_01v8       0.42  0.3   1       1      ct     VO     ICHG
     xscd    pfet_01v8       0.42  0.3   1       1      dumpp  vob    ICHG
     xdpn    pfet_01v8       4     1     1       1      dumpn  dumpn  VDDA
+    xvp1    pfet_01v8       1     8     1       1      vrm    vrm    VDDA
+    xvp2    pfet_01v8       1     8     1       3      VREF   vrm    VDDA
     xvbp    pfet_01v8       0.42  0.5   1       1      vob    VO     VDDA
     xpd1    pfet_01v8       0.42  0.5   1       1      d1     ENA    VDDA
     xpd2    pfet_01v8       0.42  0.5   1       1      d2     ENA    VDDA
@@ -49,7 +54,7 @@ set devices {
 
 # Timing capacitor: top plate, bottom plate, unit size in um, array size
 set capacitor {
-    top ct  bottom VSS  w 19.5  l 19.5  columns 3  rows 3
+    top ct  bottom VSS  w 22.4  l 22.4  columns 3  rows 3
 }
 
 # --------------------------------------------------------------------------
@@ -67,9 +72,9 @@ set capacitor {
 # fingers A B ...   every unit in the order given
 set rows {
     n down   {{fingers xo3 xo4 xpd3 xvbn xsd xn2a xsdd xclamp xdpp xboff xn1a xn1b xn2b}}
-    n up     {{pair xin1 xin2} {mirror xbd xbt}}
+    n up     {{fingers xnd1} {pair xin1 xin2} {fingers xnd2} {mirror xbd xbt} {fingers xvn}}
     p turned {{fingers xpd1 xpd2 xo1 xo2} {ratio xl1 xl4 xx2 xx3}}
-    p down   {{fingers xvbp xsc xn2p xscd xdpn xn1p xn1q xn2q}}
+    p down   {{fingers xvbp xsc xn2p xscd xdpn xn1p xn1q xn2q xvp1 xvp2}}
 }
 
 # Comparator nodes and VO with its inverse: nearest tracks to the row, a

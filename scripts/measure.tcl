@@ -285,3 +285,70 @@ proc measure::spread {values} {
     set sigma [expr {sqrt($squares / ([llength $values] - 1))}]
     return [dict create mean $mean sigma $sigma sigma_over_mean [expr {$sigma / abs($mean)}]]
 }
+
+# --------------------------------------------------------------------------
+# Trim steps under mismatch
+# --------------------------------------------------------------------------
+# The 16 values printed as PREFIX_0 to PREFIX_15, in code order
+proc measure::code_values {figures prefix} {
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        set name ${prefix}_$code
+        if {![dict exists $figures $name]} {
+            error "measure: no $name"
+        }
+        set value [dict get $figures $name]
+        if {![measure::is_number $value] || $value <= 0} {
+            error "measure: $name = '$value' is not a positive number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Steps between adjacent codes as shares of the value at code 8, in percent;
+# element k - 1 is the step from code k - 1 to code k
+proc measure::code_steps {values} {
+    if {[llength $values] != 16} {
+        error "measure: [llength $values] code values, not 16"
+    }
+    foreach value $values {
+        if {![measure::is_number $value] || $value <= 0} {
+            error "measure: code value '$value' is not a positive number"
+        }
+    }
+    set centre [lindex $values 8]
+    set steps {}
+    foreach lower [lrange $values 0 end-1] upper [lrange $values 1 end] {
+        lappend steps [expr {100.0 * ($upper - $lower) / $centre}]
+    }
+    return $steps
+}
+
+# Largest step by size, with its sign
+proc measure::step_max {steps} {
+    if {[llength $steps] == 0} {
+        error "measure: no steps"
+    }
+    set largest [lindex $steps 0]
+    foreach step $steps {
+        if {![measure::is_number $step]} {
+            error "measure: step '$step' is not a number"
+        }
+        if {abs($step) > abs($largest)} { set largest $step }
+    }
+    return $largest
+}
+
+# Mean, sigma, largest value and count above limit over the samples
+proc measure::sample_statistics {values limit} {
+    set spread [measure::spread $values]
+    set worst [lindex $values 0]
+    set over 0
+    foreach value $values {
+        if {$value > $worst} { set worst $value }
+        if {$value > $limit} { incr over }
+    }
+    return [dict create mean [dict get $spread mean] sigma [dict get $spread sigma] \
+        worst $worst over $over]
+}
