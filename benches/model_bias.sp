@@ -47,6 +47,11 @@ xldn  idis_probe idis_probe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.
 vitail itail itail_probe 0
 xltd  itail_probe itail_probe 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* VREF's stack on 1.5 ITAIL, as the core biases it
+xlvn  lvrm  itail_probe 0    0    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvp1 lvrm  lvrm        vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvp2 vref  lvrm        vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .option method=gear
 
 .control
