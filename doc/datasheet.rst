@@ -7,7 +7,7 @@ sevclk: 100 kHz always-on sleep clock, SKY130, 1.2 uA
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It runs
 while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock on
-CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.18 uA at typical.
+CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing @IDD@ uA at typical.
 
 The clock is a relaxation oscillator. A ramp on the timing capacitor Ct is compared with
 VREF by a four-transistor hysteresis comparator (an NMOS pair into a p-type cross-coupled
@@ -20,9 +20,11 @@ cancels in the first term of the period
 
    T = 2 Ct ΔVH / Itune + 4 td        Itune = (26 + code) Iu
 
-where td is the comparator delay. A 4-bit code on T3..T0 trims Itune in steps of one unit,
-EN powers the clock up and down, and a wake-up gate releases CLK on the fourth rising edge
-of the raw clock CLKR after EN and the PTAT core's ready flag RDY.
+where td is the comparator delay, about a third of the period. The comparator's tail
+(ITAIL, (20 + code) copy units of the bank) and the bias of VREF (1.5 ITAIL) follow the
+code, so td follows 1/Itune as the first term does. A 4-bit code on T3..T0 trims Itune in
+steps of one unit, EN powers the clock up and down, and a wake-up gate releases CLK on the
+fourth rising edge of the raw clock CLKR after EN and the PTAT core's ready flag RDY.
 
 The IP contains the blocks below.
 
@@ -35,7 +37,8 @@ The IP contains the blocks below.
               │                 ▼
               │           sevclk_trim ──ICHG, IDIS, ITAIL──► sevclk_core ──VO──► sevclk_out
               │  T3..T0 ─► Itune = (26 + code) Iu           (switches, Ct,       (starved
-              │            ITAIL = (11 + code) Iu            pair + 4T cell)      stages)
+              │            ITAIL = (20 + code) copy units    pair + 4T cell,      stages)
+              │                                              VREF bias)
               └──────────────────────────── CLKR ◄────────────────────────────────┘
     CLK ◄── sevclk_wake (two-flop synchroniser, count, latch gate)
 
@@ -369,7 +372,7 @@ f_trimmed   98 to 102 kHz    100.268     extracted core
 ==========  ===============  ==========  ===============
 
 
-The rows not met (``td_share`` and ``trim_step``) are explained in section 9.
+The rows not met (``td_share``, ``trim_step`` and ``trim_range_up``) are explained in section 9.
 
 5. Typical characteristics
 ==========================
@@ -420,7 +423,7 @@ after the gate has closed, and the analog blocks power down.
 
 The code is static while the clock runs. Itune is (26 + code) units of the PTAT current, so
 each code step moves the frequency by about 1/34 of its value at code 8, and the comparator
-tail (11 + code units) follows the code. To trim a part:
+tail ((20 + code) copy units) follows the code. To trim a part:
 
 1. Enable the clock at code 8 and measure the frequency of CLK over at least four periods,
    from 100 us after EN.
@@ -430,6 +433,21 @@ tail (11 + code units) follows the code. To trim a part:
 
 The ``f_trimmed`` row of the drawn core's configuration runs this search on the extracted
 core at typical (section 4).
+
+The step of section 4 is that of matched units. Under mismatch the units of the bank
+differ, and the binary step from code 7 to 8 swaps 15 of them. Over @E3N@ mismatch samples of the
+trim bank alone (``make mismatch``, @E3RUN@), the steps of the charge current, as shares of
+its value at code 8, were as below.
+
+==================================  =======  =======  =======  ===============
+step                                mean     sigma    worst    samples over 3 %
+==================================  =======  =======  =======  ===============
+largest of each sample              @E3LM@   @E3LS@   @E3LW@   @E3LC@
+code 7 to 8                         @E3SM@   @E3SS@   @E3SW@   @E3SC@
+==================================  =======  =======  =======  ===============
+
+A part can therefore need the code on either side of the one that the search picks, and
+step 3 of the procedure allows for it.
 
 8. Verification of the logic and the model
 ==========================================
@@ -453,21 +471,20 @@ as the part of each block period that the ramp term leaves, because the window f
 own split of the period moves with the time step. The transistor run is the clock
 generator with the extracted core at the default tolerances, as the block runs, and its
 frequency is taken from two settled windows. The fitted figures below are from ``make
-model-params`` (``signoff sim signoff/sevclk.toml model --corner NAME``) on the changes of
-revision 4c8f250, and the CI run of section 4 gave the same figures; the committed sets are in
-``model/params/``.
+model-params`` (``signoff sim signoff/sevclk.toml model --corner NAME``) on revision
+7d277fb, 2026-12-26, core extracted, and the committed sets are in ``model/params/``.
 
 =========================  =======  =======  =======
 figure                     tt       slow     fast
 =========================  =======  =======  =======
-Ct (pF)                    7.318    8.193    6.494
-Iu at the corner (nA)      4.468    3.706    5.696
-fixed charge units         26.32    26.28    27.02
-fixed tail units           11.02    11.00    11.02
-td, model (ns)             1374     1810     1377
-f, model (kHz)             100.47   84.55    125.29
-f, transistors (kHz)       100.27   84.50    124.78
-model error (%)            0.19     0.060    0.41
+Ct (pF)                    9.633    10.77    8.558
+Iu at the corner (nA)      6.308    5.217    8.047
+fixed charge units         26.29    26.36    26.81
+fixed tail units           20.01    20.07    20.05
+td, model (ns)             1300     1451     1056
+f, model (kHz)             99.33    83.20    123.40
+f, transistors (kHz)       99.30    83.15    123.07
+model error (%)            0.030    0.055    0.27
 =========================  =======  =======  =======
 
 The model's supply law is that of the bank current alone, so the curve of frequency
@@ -491,19 +508,22 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.05 to 1.49 us, so 4 td is 50 to 53 % of the period against
-a budget of 5 % (row ``td_share``, CI run of section 4). The window fixture that splits the
-period into window and delay takes its thresholds from two of its cycles that agree within
-0.5 mV, and the split still moves with the time step. The delay is set by the time that the idle node of the cell takes to reach the
-loop's turn-on level once the ramp passes the static trip point. Only the pair's excess
-current moves the node there, so a 70 fF node on a 320 nA tail at 100 kHz needs at least
-about 560 ns, 22 % of the period, and a review of that bound with a bench of the cell found
-no sizing, clamp or feedback that meets the budget at every corner within the supply limit.
-For the same reason Ct is 7.3 pF at typical rather than about 10 pF. The frequency still
-follows the code and the PTAT law, because the tail is a copy of the trimmed bank, but the
-untracked part of the period (−16.3 % of it at tt) bends the trim law, and the largest step
-is 3.56 to 3.62 % against 3 % (row ``trim_step``). The range of the trim is met at every
-corner.
+The comparator delay td is 1.0 to 1.5 us, so 4 td is 39 to 42 % of the period against a
+first budget of 5 % (row ``td_share``, CI run of section 4). The delay is set by the time
+that the idle node of the cell takes to reach the loop's turn-on level once the ramp
+passes the static trip point. Only the pair's excess current moves the node there, so a
+70 fF node on a 320 nA tail at 100 kHz needs at least about 560 ns, 22 % of the period,
+and four attempts at that cause failed. The delay is tracked instead: the comparator's
+tail and the bias of VREF are copies of the trimmed bank, so the period follows 1/Itune,
+and the share is held at 55 % (row ``td_share_tracked``).
+
+The trim law is straight to within its offset u, but it is bent: the steps fall from about
+3.03 % at the low codes to 2.87 % at code 15 at tt. The largest step is 3.03 % at tt and
+3.05 % at slow against 3 % (row ``trim_step``), and the upper range is 19.92 % at fast
+against 20 % (row ``trim_range_up``). The lower range is met at every corner.
+
+The 30-sample frequency spread of section 4 meets its limit of 5 % but not the 4 % that the
+design aims at for a 30-sample figure.
 
 10. Not characterised
 =====================

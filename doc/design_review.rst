@@ -532,7 +532,7 @@ plan gave cases E1 to E7. Each was accepted and built as below.
        3.23 % at code 15 at all three corners, and f/N rises 7 % over the
        codes, so trim_step reads 3.56 to 3.62 %.
      - Breaks trim_step at every corner
-     - ITAIL is a copy of the bank with the same code law, (21 + code)
+     - ITAIL is a copy of the bank with the same code law, (20 + code)
        copy units against the bank's (26 + code), the slope centring u.
      - ``trim`` at every corner; ``trim_untracked`` row.
    * - E2
@@ -540,9 +540,10 @@ plan gave cases E1 to E7. Each was accepted and built as below.
        the reference-side gate, and its recovery, about 130 ns of td, does
        not scale with the code: about 5 % of T untracked.
      - Breaks trim_step and trim_range_up
-     - VREF's stack takes (26 + code) half copy units from the trim block,
-       so its recovery follows Itune, and half-width dummies on the
-       opposite cell nodes cancel the gate-drain overlap at the decision.
+     - VREF's stack takes 1.5 ITAIL from the core, so its recovery follows
+       the code with the rest of the comparator, and half-width dummies on
+       the opposite cell nodes cancel the gate-drain overlap at the
+       decision.
      - ``trim`` u at every corner (failure notes 1.13).
    * - E3
      - Trim step under mismatch: the binary step from code 7 to 8 swaps
@@ -556,9 +557,9 @@ plan gave cases E1 to E7. Each was accepted and built as below.
        over the codes, and the w=0.42 l=8 cell units travel further at the
        high codes, so trim_range_up reads 19.3 to 19.9 %.
      - Breaks trim_range_up at tt and slow
-     - Cell units of w=1 l=4, ten times the W/L, and the ITAIL slope put u
-       at 0.66, 0.82 and 1.49 % at tt, slow and fast on the extracted core,
-       inside the band of -1.4 to 2.3 % for N0 = 26.
+     - Cell units of w=1 l=4, five times the W/L, and the ITAIL slope put u
+       inside the band of -1.4 to 2.3 % for N0 = 26 at every corner on the
+       extracted core (section 4 of the README).
      - ``trim_untracked`` row at every corner.
    * - E5
      - A pair in deep weak inversion is too wide: w of 35 to 70 um loads
@@ -576,8 +577,9 @@ plan gave cases E1 to E7. Each was accepted and built as below.
      - The first worked split gives a 55.3 % share, and the wider pair's
        drain needs a 400 to 490 nA tail for 53 %, over the core's 600 nA.
      - Breaks the core budget or the share
-     - Split as built on the extracted core at tt: PTAT 364, trim 284, core
-       576 and output 15 nA, with a delay share of 32.6 %.
+     - Split as built on the extracted core at tt: PTAT 366, trim 269,
+       core 550 and output 16 nA, with a delay share of 41.8 % (39.1 to
+       41.8 % over the corners).
      - ``blocks`` at tt; ``td_share_tracked`` at every corner.
 
 The built change was then read against its own runs. The cases below were
@@ -594,16 +596,16 @@ the working tree on 2026-12-26, schematic unless marked extracted.
      - Fix or reason for none
      - Covered by
    * - H1
-     - Copy units built as stacks of eight and sixteen w=1 l=8 bank units
-       hang about a thousand unit gates on VBP and the gate lines. The
-       16-code bench read single codes up to 1 % off a smooth law, a step
-       of 3.3 to 3.6 %.
-     - Breaks trim_step
-     - Copy units of eight w=0.42 l=8 devices in series, about a fifth of
-       Iu on 27 um2 of gate. The loop bench now carries the trim block
-       itself in place of 160 unit gates: phase margin 71.5, 73.8 and
-       66.7 degrees at tt, slow and fast.
-     - ``ptat_loop`` at every corner.
+     - Copy units of narrow devices (w=0.42 l=8) hang less gate on VBP,
+       but their share of the bank moves with temperature: ``drift`` read
+       -15.6 to 13.1 % at slow. Reference copies for VREF of sixteen bank
+       units in series, with the ITAIL copies, took the loop's phase margin
+       to 51.9 degrees at fast.
+     - Breaks f_drift and ptat_pm
+     - Copy units of eight bank units in series, and VREF biased from the
+       core. The loop bench carries the trim block itself in place of 160
+       unit gates: 81.5, 85.6 and 75.4 degrees at tt, slow and fast.
+     - ``drift`` and ``ptat_loop`` at every corner.
    * - H2
      - The osc fixture's thresholds, taken against the DUT's VREF, did
        not settle within 0.5 mV in eight cycles, because VREF now steps by
@@ -619,9 +621,10 @@ the working tree on 2026-12-26, schematic unless marked extracted.
        ramp, from 26 to 31 fF of wiring on each cell node and 0.49 pF on
        ct.
      - Breaks f_typ on the extracted core
-     - The unit current was raised (PTAT branches of 18 units, not 25)
-       and the tail mirror to 10, so code 8 lands at 100.0 kHz on the
-       extracted core inside the block budgets.
+     - The unit current was raised (PTAT branches of 17 units, not 25),
+       VREF's bias to 1.5 ITAIL, and the output devices narrowed to w=0.5
+       l=3, so code 8 lands near 100 kHz on the extracted core inside the
+       block budgets.
      - ``osc`` and ``blocks`` on the extracted core.
    * - H4
      - The 16-code bench at the default reltol and a 0.1 % settle check
@@ -634,15 +637,18 @@ the working tree on 2026-12-26, schematic unless marked extracted.
    * - H5
      - Cell units of w=1 l=2 gave f_sigma of 5.5 % over 30 samples.
      - Breaks f_sigma
-     - Units of w=1 l=4: 4.2 % over 30 samples, schematic.
+     - Units of w=1 l=4: 4.2 % over 30 samples on the schematic, and
+       4.73 % on the extracted core as built in the CI run, inside the
+       5 % limit but over the 4 % that the plan asks of the 30-sample row.
+       The 200-sample run of the README gives the better estimate.
      - ``osc`` samples; ``make mismatch``.
    * - H6
      - On the extracted core the steps that turn bit 0 off are about 0.04
        points larger than those that turn it on; the schematic shows no
        such pattern, and stronger gate-line switches changed nothing.
      - Takes margin from trim_step
-     - None found. The ITAIL slope leaves the largest step at 2.98 % at
-       tt.
+     - None found. It is part of the bent law that keeps ``trim_step``
+       open.
      - ``trim`` at every corner (failure notes 1.13).
 
 Not run in this review: the pair's inversion coefficient from a run, the

@@ -210,7 +210,7 @@ fix. Entries are grouped by block.
    The cell's w=0.42 l=8 units ran in strong inversion, so the idle node's
    travel to the trip point grew with the square root of the current and
    td Itune grew over the codes, differently at each corner. Units with
-   ten times the W/L travel less and grow less, and l=4 rather than l=2
+   about five times the W/L travel less and grow less, and l=4 rather than l=2
    keeps their ratio's mismatch inside ``f_sigma``.
 
    The 16-code bench at first read single codes up to 1 % off a smooth
@@ -230,23 +230,71 @@ fix. Entries are grouped by block.
    td: at 0.5 ITAIL the extracted core ran 3.3 % slower than at ITAIL.
 
    On the extracted core the 16-code bench, at a settle tolerance of
-   0.02 % and reltol 1e-4 (benches 5.14), gave:
+   0.02 % and reltol 1e-4 (benches 5.14), gave for the circuit as built
+   (copy units of eight bank units, VREF on 1.5 ITAIL, output devices
+   w=0.5 l=3, tail of nine ITAIL):
 
    ==============  =====================  ====================  ====================
    ITAIL law       u tt / slow / fast     step max              range up
    ==============  =====================  ====================  ====================
-   20 + code       -0.96 / -0.61 / -0.25  3.06 / 3.00 / 3.00    20.49 / 20.33 / 20.41
-   20.5 + code     -0.13 / 0.11 / 0.70    3.00 / 2.99 / 2.97    20.35 / 20.21 / 20.24
+   21 + code       1.26 / 0.83 / 3.24     2.98 / 2.99 / 2.92    19.99 / 19.98 / 19.59
+   20 + code       -0.64 / -1.12 / 1.37   3.03 / 3.05 / 2.98    20.33 / 20.33 / 19.92
+   19.5 + code     -1.55 / -2.18 / 0.38   3.06 / 3.08 / 3.00    20.45 / 20.51 / 20.10
    ==============  =====================  ====================  ====================
 
-   The first row was read at a settle tolerance of 0.1 %. In every run
-   the steps that turn bit 0 off are about 0.04 points larger than those
-   that turn it on, on the extracted core only: steady runs of codes 2,
-   3, 4, 7 and 8 gave 2.95, 3.00 and 2.99 % on the extracted core and
-   2.93, 2.94 and 2.94 % on the schematic. Gate-line switches of w=2
-   l=0.15 in place of w=0.42 l=0.5 changed neither, and the cause is not
-   found. The law was set to (21 + code) so that the steps keep a margin
-   under 3 % with the range over 20 %.
+   The row for (20 + code) is the CI run of the README. At every slope
+   the steps fall over the codes, at typical in the CI run from 3.03 % at
+   code 1 to 2.87 % at code 15, about 0.4 % of a step a code: the law is bent as
+   well as offset, and u, the offset, no longer sets the rows alone. The
+   bend needs the ratio of the upper range to the largest step above
+   6.67 with the step at 3 %, and it leaves 6.70, 6.67 and 6.69 at tt, slow
+   and fast, while the scale moves between the corners, so no
+   slope meets both rows at every corner. Earlier in the same work, with
+   narrow copy units (a law that moved with temperature, see above) the
+   steps fell by half as much and both rows were met with 2.98 % and
+   20.09 % at worst. ``trim_step`` and ``trim_range_up`` stay open with
+   the (20 + code) law, which keeps u in its band at every corner.
+
+   The ``cell`` bench (benches/cell.sp) runs the clock generator at codes
+   0, 8 and 15 beside a copy of itself with 40 pF more on ct, whose slow
+   trips give the static thresholds, and takes td from the running core's
+   ramp crossing a threshold to VO at mid-supply. It was run on the
+   circuit with the (19.5 + code) law, otherwise as built, on 2026-12-26
+   (td in ns, td Itune in fC, and that product over its value at code 8):
+
+   =========  ======  ====  ======  ========  ======  ======
+   view       corner  code  Itune   td mean   td I    ratio
+   =========  ======  ====  ======  ========  ======  ======
+   schematic  tt      0     163.5   971       158.8   1.067
+   schematic  tt      15    257.8   554       142.7   0.959
+   schematic  slow    0     135.3   1070      144.8   1.145
+   schematic  slow    15    213.3   530       112.9   0.893
+   schematic  fast    0     216.3   784       169.7   1.052
+   schematic  fast    15    336.4   465       156.5   0.970
+   extracted  tt      0     163.6   1346      220.1   1.060
+   extracted  tt      8     213.8   971       207.6   1
+   extracted  tt      15    257.8   778       200.6   0.966
+   extracted  slow    0     135.3   1577      213.3   1.099
+   extracted  slow    15    213.3   851       181.4   0.935
+   extracted  fast    0     216.4   1065      230.4   1.053
+   extracted  fast    15    336.4   636       213.9   0.978
+   =========  ======  ====  ======  ========  ======  ======
+
+   td Itune falls over the codes by 9 to 25 %, most at slow: with the
+   steeper ITAIL law the delay falls faster than 1/Itune, and the slope
+   that centres u leaves a bend. td itself moves by about 16 % with the
+   fixture's ramp (696 ns at code 8 with 40 pF, 805 ns with 90 pF at tt on
+   the schematic), and the ratios by about one point. On the extracted
+   core the rising decision is two to four times slower than the falling
+   one, and the static window is lopsided, about +16 and -40 mV at tt
+   against +21 and -29 mV on the schematic.
+
+   In every run the steps that turn bit 0 off were about 0.04 points
+   larger than those that turn it on, on the extracted core only: steady
+   runs of codes 2, 3, 4, 7 and 8 gave 2.95, 3.00 and 2.99 % on the
+   extracted core and 2.93, 2.94 and 2.94 % on the schematic. Gate-line
+   switches of w=2 l=0.15 in place of w=0.42 l=0.5 changed neither, and
+   the cause is not found.
 
 2. PTAT core
 ============
@@ -375,6 +423,14 @@ fix. Entries are grouped by block.
    spread (design failure notes, 1.11). The pair is now w=8 l=8, two a
    side. Four a side would have halved the offset again, but the larger
    input capacitance then held the start at slow past 50 us.
+
+2.20 Loop bench load far from the IP's
+   The loop bench loaded VBP with 160 unit gates. The copy stacks of the
+   trim block add several hundred, and with reference copies of sixteen
+   bank units in series for VREF the margin fell to 51.9 degrees at fast.
+   The bench now carries the trim block itself at code 15, and with VREF
+   biased from the core the margin is 75 to 86 degrees (schematic runs of
+   2026-12-26).
 
 3. Output stage
 ===============
@@ -605,6 +661,30 @@ fix. Entries are grouped by block.
    (4.525 on the holds) and 0.048 %/V, and ``f_err_pct`` stayed at
    0.19 %.
 
+5.14 Trim steps read through the bench's own noise
+   With the trim law close to straight, the 16-code bench read single
+   codes up to 1 % off a smooth law. At the default reltol the period of
+   one cycle moves by up to 0.1 % from the next (steady runs of one code
+   agreed only to 1000 ppm between windows of four periods), and a code
+   was taken once two windows agreed within 0.1 %. After the start the
+   bias settles with a tail that two windows a few periods apart do not
+   see, which read code 1 0.07 % high. Since the step's margin is 0.06
+   points, the bench now runs at reltol 1e-4, takes a code once its
+   windows agree within 0.02 %, and waits 200 us before code 0. A corner
+   then takes about 9 minutes instead of 2.
+
+5.15 Fixture on a reference that steps
+   With VREF biased from ITAIL, VREF steps by about 20 mV at each
+   decision of the DUT and recovers within a few microseconds. The osc
+   fixture, a second core that trips slowly against the DUT's VREF, then
+   gave thresholds that never agreed within 0.5 mV. The fixture now has a
+   replica of VREF's diode stack, biased by the fixture core from its own
+   ITAIL as the DUT's is. The model's bias run, which has no core, feeds
+   VREF's stack with the same 1.5 ITAIL mirror, and its block runs' fixture
+   started 0.7 V below its window until it did. The osc bench also waits
+   100 us instead of 40 us before it takes the DUT's frequency, because the
+   bias now settles more slowly from the start.
+
 6. Layout
 =========
 
@@ -681,3 +761,14 @@ fix. Entries are grouped by block.
    because the display styles that it takes colours from are not loaded.
    The picture is drawn by KLayout in batch mode with the kit's layer
    properties.
+
+6.10 Core slower drawn than in its schematic
+   Drawn with the w=16 pair, its dummies and the larger Ct, the core ran
+   at 78 kHz at code 8 where its schematic ran at 101.5 kHz. The osc bench
+   showed the delay at 1.23 us against 0.95 us and the ramp at 100 against
+   84 mV, from 26 to 31 fF of wiring on each cell node and 0.49 pF on ct.
+   The unit current was raised (PTAT branches of 17 units instead of 25),
+   and output devices of w=0.5 l=3, about the cell unit's current on under
+   half its gate, took load off the cell nodes, so code 8 lands near
+   100 kHz on the extracted core inside the block budgets.
+

@@ -2,9 +2,9 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.18 uA at typical. It is a
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on @IDD@ uA at typical. It is a
 relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
-7.3 pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
+@CT@ pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
 comparator, and each decision reverses the charging current Itune. A 4-bit trim (T3..T0)
 sets Itune, EN powers the IP up and down, and a wake-up gate releases CLK on the fourth
 raw clock edge after enable. The datasheet is `doc/datasheet.rst`.
@@ -12,8 +12,9 @@ raw clock edge after enable. The datasheet is `doc/datasheet.rst`.
 The comparator's window scales with the thermal voltage, ΔVH = 4 VTE (rH − 1)/(rH + 1)
 with VTE = n kT/q of its input pair, and Itune is mirrored from the PTAT current
 ΔVBE/R = (kT/q) ln 8 / R, so kT/q cancels in the first term of the period
-T = 2 Ct ΔVH / Itune + 4 td. The comparator delay td is the second term, and in this
-revision it is about half of the period (section 9).
+T = 2 Ct ΔVH / Itune + 4 td. The comparator delay td is the second term, about a third of
+the period. It follows 1/Itune as the first term does, because the comparator's tail and
+VREF's bias are copies of the trimmed bank (section 9).
 
 ## 1. Block diagram
 
@@ -25,8 +26,8 @@ revision it is about half of the period (section 9).
            │                 ▼
            │           sevclk_trim ──ICHG, IDIS, ITAIL──► sevclk_core ──VO──► sevclk_out
            │  T3..T0 ─► Itune = (26 + code) Iu           (switches, Ct,        (ratioed input,
-           │            ITAIL = (11 + code) Iu            pair + 4T cell)       starved stages,
-           │                                                                    sharp inverter)
+           │            ITAIL = (20 + code) copy units    pair + 4T cell,       starved stages,
+           │                                              VREF bias 1.5 ITAIL)  sharp inverter)
            └──────────────────────────── CLKR ◄─────────────────────────────────────┘
  CLK ◄── sevclk_wake (two-flop synchroniser, count, latch gate)
 ```
@@ -146,8 +147,8 @@ by the stock OpenROAD flow, and its SPICE netlist is written from the routed dat
 | block | file | function |
 |---|---|---|
 | PTAT core | `ip/sevclk_ptat.spice` | Miller two-stage amplifier with a pfet_01v8_lvt pair forcing the ΔVBE of a 1:8 pnp_05v5 pair across res_high_po, DC start-up with a switched brake, RDY detector, ENAB, VREF |
-| trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (11 + code) Iu for the comparator, start boost |
-| relaxation core | `ip/sevclk_core.spice`, `layout/sevclk_core.tcl` | steered charge and discharge switches, Ct of nine 19.5 um cap_mim_m3_1 plates, common-centroid NMOS pair into the p-type four-transistor cell with rH = 2, start flag |
+| trim bank | `ip/sevclk_trim.spice` | charge and discharge banks of (26 + code) gate-switched units, ITAIL = (20 + code) copy units of eight bank units in series for the comparator, start boost |
+| relaxation core | `ip/sevclk_core.spice`, `layout/sevclk_core.tcl` | steered charge and discharge switches, Ct of nine 22.4 um cap_mim_m3_1 plates, common-centroid w=16 NMOS pair with neutralising dummies into the p-type four-transistor cell with rH = 2, tail of nine ITAIL, VREF's bias of 1.5 ITAIL, start flag |
 | output stage | `ip/sevclk_out.spice` | poly-degenerated input inverter, two NMOS-starved stages, one unstarved inverter |
 | wake-up gate | `rtl/sevclk_wake.sv`, `flow/` | two-flop synchroniser and count on CLKR, latch gate transparent while CLKR is low |
 | real-number model | `model/sevclk_model.sv`, `model/params/` | period law of the oscillator with fitted parameters at each corner |
@@ -167,6 +168,18 @@ project needs it and does not replace any of its checks. Only a run whose last l
 specification and adds the project's own rows; `signoff/sevclk_core.toml` judges the drawn
 core (DRC, LVS and the trimmed frequency on its extracted netlist).
 
+ngspice finds the operating points of the `trim`, `drift`, `osc`, `ptat_loop` and
+`ptat_start` decks only through its transient fallback, so each of them checks the state
+that it has reached before it measures, and a run that does not reach that state fails.
+
+| bench | state checked before measuring |
+|---|---|
+| `trim` | 200 us from the operating point, then at each code two windows of two and three CLKR periods whose mean periods agree within 0.02 %, within 40 periods of the code change |
+| `drift` | at each temperature and supply point, two windows of three CLKR periods that agree within 0.2 % by 400 us |
+| `osc` | five CLK rising edges after 100 us that carry CLKR's own edges within 1 us, with the two halves of the four periods agreeing within 0.2 %, then the fixture's thresholds from two cycles in a row within 0.5 mV; each mismatch sample settled within 0.2 % by 300 us |
+| `ptat_loop` | the core current within 10 % of the corner's law (kT/q) ln 8 / R, the same within 0.1 % at 1 and 20 us of a transient from that point, and unmoved within 0.1 % when the loop is opened for the probe |
+| `ptat_start` | the EN-low state at the end of a 200 us transient from rest, with the core current under 1 % of the corner's law before EN rises |
+
 ## 7. Use
 
 On a fresh machine, these two commands do all the set-up (packages, build) and then:
@@ -181,34 +194,37 @@ outside CI:
 
 | command | does |
 |---|---|
-| `make mismatch` | the `osc` bench at typical with 200 mismatch samples (SAMPLES, JOBS), and its spread |
+| `make mismatch` | the `osc` bench at typical with 200 mismatch samples (SAMPLES, JOBS) and its spread, then the trim bank alone over as many samples and the spread of its steps |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make records` | frequency against code, temperature and supply from the model, and its plots |
 
 The crossing runs of `make crossings` (configuration `crossings/sevclk_crossings.toml`) were
-made on 2026-12-25 on revision a004dfe, with the core extracted. Its corners are ss at 0 C
+made on 2026-12-26 on revision 7d277fb, with the `td_share_tracked` row added to the
+configuration as committed after it, and with the core extracted. Its corners are ss at 0 C
 and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and 1.62 V
 with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each row at
 each crossing.
 
 | row | limit | ss 0 C 1.98 V | ff 70 C 1.62 V | ss low R and C | ff high R and C |
 |---|---|---|---|---|---|
-| ptat_pm | ≥ 55 deg | 87.38 | 80.41 | 81.72 | 87.21 |
-| ptat_tail_headroom | ≥ 100 mV | 746.4 | 797.4 | 370.8 | 1175 |
-| f_range | 60 to 160 kHz | 80.27 | 130.1 | 127.2 | 83.03 |
-| td_share | ≤ 5 % | 50.71 | 66.52 | 73.90 | 50.40 |
-| comparator_pair_headroom | ≥ 90 mV | 575.6 | 198.4 | 166.2 | 618.2 |
-| comparator_tail_headroom | ≥ 90 mV | 138.4 | 152.9 | 147.5 | 150.1 |
-| clkr_rise | ≤ 5 ns | 0.50 | 0.66 | 0.79 | 0.64 |
-| clkr_fall | ≤ 5 ns | 0.39 | 0.61 | 0.41 | 0.64 |
-| t_wake | ≤ 150 us | 59.13 | 44.68 | 52.37 | 54.17 |
-| pulse_min | ≥ 40 % | 49.32 | 49.42 | 48.55 | 49.09 |
-| idd_pd | ≤ 50 nA | 0.523 | 0.745 | 0.345 | 0.919 |
+| ptat_pm | ≥ 55 deg | 84.48 | 72.74 | 76.79 | 81.18 |
+| ptat_tail_headroom | ≥ 100 mV | 740.1 | 789.2 | 363.6 | 1167.9 |
+| f_range | 60 to 160 kHz | 80.14 | 127.0 | 119.4 | 84.58 |
+| td_share | ≤ 5 % | 41.43 | 37.10 | 40.98 | 37.43 |
+| td_share_tracked | ≤ 55 % | 41.43 | 37.10 | 40.98 | 37.43 |
+| comparator_pair_headroom | ≥ 90 mV | 495.9 | 144.9 | 110.5 | 539.1 |
+| comparator_tail_headroom | ≥ 90 mV | 299.6 | 364.7 | 306.7 | 353.0 |
+| clkr_rise | ≤ 5 ns | 0.5 | 0.6 | 0.8 | 0.6 |
+| clkr_fall | ≤ 5 ns | 0.4 | 0.6 | 0.4 | 0.6 |
+| t_wake | ≤ 150 us | 122.6 | 72.78 | 88.37 | 108.7 |
+| pulse_min | ≥ 40 % | 48.82 | 48.71 | 48.33 | 49.81 |
+| idd_pd | ≤ 50 nA | 0.535 | 0.79 | 0.358 | 0.962 |
 
 Every block works at every crossing, and every row but `td_share` is met; the first gated
 edge is the fourth CLKR edge and no gated edge follows the gate's closing at all four. The
-run ended `SIGNOFF FAIL` for `td_share` alone, which this configuration does not list as
-pending. It took 1214 s beside the mismatch run below.
+run ended `SIGNOFF FAIL` for `td_share`
+alone, which this configuration does not list as pending. It took 1103 s beside the
+mismatch runs below.
 
 `make mismatch` ran on 2026-12-25 on revision a004dfe: 200 samples of the `osc` bench at tt
 with the core extracted, five at a time beside the crossing runs, in 44 minutes (32 to
@@ -255,25 +271,25 @@ first among its own.
 
 ## 9. Known limits of this revision
 
-- The comparator delay is 1.05 to 1.49 us, 50 to 53 % of the period, against the
-  architecture's budget of 5 % (the CI run of section 2). It is set by the time the idle
-  cell node takes to travel to the loop's turn-on level once the ramp passes the static
-  trip point. Past that point only the pair's excess current, about 0.92 I0 f t², moves
-  the node, which must cover at least the 130 mV between the 1 % level that keeps the
-  window's kT/q law and the level where the loop regenerates, so a 70 fF node on a
-  320 nA tail cannot switch in under about 560 ns, 22 % of the period. Four ideas were
-  tried at this cause, and a review of the bound with a cell bench found no sizing, clamp
-  or feedback that meets the budget at every corner within the supply limit (design
-  failure notes, section 1.9; design review, section 7). The row stays open with its
-  figure. For the same reason Ct is 7.3 pF rather than about 10 pF, which
-  `signoff/pending` lists.
-- The largest trim step is 3.56 to 3.62 % against 3 %, because the untracked delay bends
-  the trim law (untracked part −16.3 % of the period at tt in the same run, design failure
-  notes, section 1.12). The range of the trim (27.3 to 27.6 % down, 22.4 to 22.7 % up) is
-  met at every corner.
+- The comparator delay is about 40 % of the period (39.1 to 41.8 % over the corners in the
+  CI run of section 2), against the architecture's first budget of 5 % (`td_share`). A
+  four-transistor cell cannot switch in under about 560 ns at this current, because past
+  the static trip point only the pair's excess current moves the idle cell node, and four
+  attempts at that cause failed (design failure notes, section 1.9; design review,
+  section 7). The row stays open and lists its records (`doc/records/`). The delay now
+  follows 1/Itune instead: the comparator's tail is (20 + code) copy units of the bank and
+  VREF's stack runs on 1.5 ITAIL, so the period keeps the trim law, and `td_share_tracked`
+  holds the share at 55 %.
+- The trim law is straight to within its offset u (−0.64, −1.12 and 1.37 % at tt, slow and
+  fast, inside the band of −1.4 to 2.3 %), but it is bent: the steps fall from about
+  3.03 % at the low codes to 2.87 % at code 15 at tt. The largest step is 3.03 % at tt and
+  3.05 % at slow (`trim_step`), and the upper range is 19.92 % at fast
+  (`trim_range_up`). No slope of the ITAIL law meets both rows at every corner (design
+  failure notes, section 1.13), and both stay open in `signoff/pending`.
+- The 30-sample frequency spread of the CI run, 4.73 %, meets its 5 % limit but not the
+  4 % that the architecture asks of a 30-sample row; the 200-sample run of section 7 gives
+  @SIGMA200@ %.
 - The split of the period into window and delay in the `osc` bench rests on the
-  fixture's thresholds, now taken from two of its cycles in a row that agree within
-  0.5 mV. Its first cycle was not settled, and earlier revisions read `td_share` from it
-  (64.0 % at slow against 50.3 % settled, design failure notes, section 5.13). The split
-  also moves with the time step, so the model fits its delay from the block periods
-  instead (design failure notes, section 5.9).
+  fixture's thresholds, taken from two of its cycles in a row that agree within 0.5 mV,
+  and the split moves with the time step, so the model fits its delay from the block
+  periods instead (design failure notes, section 5.9).
