@@ -57,6 +57,11 @@ vidis  dis_level idis 0
 * the core's comparator bias diode, so that the copy stacks keep saturated
 xbd itail itail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* VREF's stack on 1.5 ITAIL, as the core biases it
+xvn  vrm  itail 0    0    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp1 vrm  vrm   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp2 vref vrm   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .option method=gear
 
 .control

@@ -2,9 +2,9 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on @IDD@ uA at typical. It is a
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.23 uA at typical. It is a
 relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
-@CT@ pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
+9.6 pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
 comparator, and each decision reverses the charging current Itune. A 4-bit trim (T3..T0)
 sets Itune, EN powers the IP up and down, and a wake-up gate releases CLK on the fourth
 raw clock edge after enable. The datasheet is `doc/datasheet.rst`.
@@ -222,9 +222,8 @@ each crossing.
 
 Every block works at every crossing, and every row but `td_share` is met; the first gated
 edge is the fourth CLKR edge and no gated edge follows the gate's closing at all four. The
-run ended `SIGNOFF FAIL` for `td_share`
-alone, which this configuration does not list as pending. It took 1103 s beside the
-mismatch runs below.
+run ended `SIGNOFF FAIL` for `td_share` alone, which this configuration does not list as
+pending. It took 1103 s beside the mismatch runs below.
 
 `make mismatch` ran on 2026-12-25 on revision a004dfe: 200 samples of the `osc` bench at tt
 with the core extracted, five at a time beside the crossing runs, in 44 minutes (32 to
