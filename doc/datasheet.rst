@@ -7,7 +7,7 @@ sevclk: 100 kHz always-on sleep clock, SKY130, 1.2 uA
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It runs
 while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock on
-CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing @IDD@ uA at typical.
+CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.23 uA at typical.
 
 The clock is a relaxation oscillator. A ramp on the timing capacitor Ct is compared with
 VREF by a four-transistor hysteresis comparator (an NMOS pair into a p-type cross-coupled
@@ -20,7 +20,7 @@ cancels in the first term of the period
 
    T = 2 Ct ΔVH / Itune + 4 td        Itune = (26 + code) Iu
 
-where td is the comparator delay, about a third of the period. The comparator's tail
+where td is the comparator delay, 4 td being about 40 % of the period. The comparator's tail
 (ITAIL, (20 + code) copy units of the bank) and the bias of VREF (1.5 ITAIL) follow the
 code, so td follows 1/Itune as the first term does. A 4-bit code on T3..T0 trims Itune in
 steps of one unit, EN powers the clock up and down, and a wake-up gate releases CLK on the
@@ -99,19 +99,19 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - from
    * - f_trimmed
      - 98 to 102 kHz
-     - 100.4
+     - 99.46
      - –
      - –
      - core extracted
    * - f_drift
      - -12 to 12 %
-     - -4.758 to 5.075
-     - -4.66 to 4.755
-     - -5.142 to 5.594
+     - -3.921 to 3.868
+     - -3.813 to 3.668
+     - -4.126 to 4.259
      - core extracted
    * - idd_run
      - ≤ 2.0 uA
-     - 1.175
+     - 1.229
      - –
      - –
      - core extracted
@@ -119,88 +119,88 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - ≤ 50 nA
      - –
      - –
-     - 0.9195
+     - 0.9621
      - core extracted
    * - t_wake
      - ≤ 150 us
-     - 51.13
-     - 70.7
-     - 38.91
+     - 93.45
+     - 118.5
+     - 72.68
      - core extracted
    * - pulse_min
      - ≥ 40 %
-     - 49.16
-     - 48.69
-     - 49.55
+     - 48.63
+     - 48.41
+     - 49.4
      - core extracted
    * - ptat_pm
      - ≥ 55 deg
-     - 84.85
-     - 88.09
-     - 82.52
+     - 79.19
+     - 87.46
+     - 72.82
      - schematic
    * - ptat_start
-     - ≥ 1 
+     - ≥ 1
      - 1
      - 1
      - 1
      - schematic
    * - f_sigma
-     - ≤ 0.05 
-     - 0.03708
+     - ≤ 0.05
+     - 0.04806
      - –
      - –
      - core extracted
    * - trim_step
      - ≤ 3 %
-     - 3.587
-     - 3.618
-     - 3.559
+     - 3.034
+     - 3.047
+     - 2.978
      - core extracted
    * - trim_range_dn
      - ≥ 20 %
-     - 27.53
-     - 27.62
-     - 27.3
+     - 23.9
+     - 24.07
+     - 23.49
      - core extracted
    * - trim_range_up
      - ≥ 20 %
-     - 22.64
-     - 22.67
-     - 22.39
+     - 20.33
+     - 20.33
+     - 19.92
      - core extracted
    * - model_err
      - ≤ 3 %
-     - 0.1915
-     - 0.06047
-     - 0.4079
+     - 0.03002
+     - 0.05545
+     - 0.2698
      - model
    * - f_typ
      - 98 to 102 kHz
-     - 100.4
+     - 99.29
      - –
      - –
      - core extracted
    * - f_corners
      - 60 to 160 kHz
-     - 100.4
-     - 84.19
-     - 123.3
+     - 99.29
+     - 83.25
+     - 121.8
      - core extracted
    * - logic_bench
-     - ≤ 0 
+     - ≤ 0
      - 0
      - –
      - –
      - Icarus
    * - logic_reset
-     - ≤ 0 
+     - ≤ 0
      - 0
      - –
      - –
      - Icarus
    * - flow_violations
-     - ≤ 0 
+     - ≤ 0
      - 0
      - –
      - –
@@ -233,132 +233,150 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - ≤ 10 nA
      - –
      - –
-     - 0.9195
+     - 0.9621
      - stretch
    * - drift_temp_stretch
      - -6 to 6 %
-     - -2.362 to 2.602
-     - -2.266 to 2.211
-     - -2.684 to 3.274
+     - -2.174 to 1.938
+     - -2.058 to 1.756
+     - -2.353 to 2.416
      - stretch
    * - t_wake_fast_low_supply
      - ≤ 150 us
      - –
      - –
-     - 44.68
+     - 72.78
      - core extracted
    * - wake_ramp_early
-     - ≤ 0 
+     - ≤ 0
      - –
      - 0
      - 0
      - core extracted
    * - wake_first_edge_early
-     - ≥ 4 
+     - ≥ 4
      - 4
      - 4
      - 4
      - core extracted
    * - wake_first_edge_late
-     - ≤ 4 
+     - ≤ 4
      - 4
      - 4
      - 4
      - core extracted
    * - wake_disable_at_edge
      - ≥ 40 %
-     - 49.16
-     - 48.69
-     - 49.55
+     - 48.63
+     - 48.41
+     - 49.4
      - core extracted
    * - wake_off_edges
-     - ≤ 0 
+     - ≤ 0
      - 0
      - 0
      - 0
      - core extracted
    * - wake_off_current
      - ≤ 50 nA
-     - 0.6839
-     - 0.5006
-     - 1.243
+     - 1.58
+     - 1.352
+     - 2.22
      - core extracted
    * - clkr_rise
      - ≤ 5 ns
-     - 0.56
+     - 0.5
      - 0.8
-     - 0.58
+     - 0.5
      - core extracted
    * - clkr_fall
      - ≤ 5 ns
      - 0.4
-     - 0.47
-     - 0.54
+     - 0.4
+     - 0.5
      - core extracted
    * - ptat_start_fast_low_supply
-     - ≥ 1 
+     - ≥ 1
      - –
      - –
      - 1
      - schematic
    * - ptat_tail_headroom
      - ≥ 100 mV
-     - 743.8
-     - 386.4
-     - 1157
+     - 736.8
+     - 380
+     - 1149
      - schematic
    * - td_share
      - ≤ 5 %
-     - 51.37
-     - 50.27
-     - 52.71
+     - 41.77
+     - 39.13
+     - 41.5
+     - core extracted
+   * - td_share_tracked
+     - ≤ 55 %
+     - 41.77
+     - 39.13
+     - 41.5
+     - core extracted
+   * - trim_untracked
+     - -1.4 to 2.3 %
+     - -0.6374
+     - -1.121
+     - 1.372
+     - core extracted
+   * - timing_capacitor
+     - 9.5 to 10.5 pF
+     - 9.633
+     - –
+     - –
      - core extracted
    * - comparator_pair_headroom
      - ≥ 90 mV
-     - 392.4
-     - 223.8
-     - 565.4
+     - 319.9
+     - 148.5
+     - 490.1
      - core extracted
    * - comparator_tail_headroom
      - ≥ 90 mV
-     - 143.1
-     - 134.8
-     - 154
+     - 325.7
+     - 291.5
+     - 373.7
      - core extracted
    * - ptat_current
      - ≤ 400 nA
-     - 366.8
+     - 366.4
      - –
      - –
      - core extracted
    * - trim_current
      - ≤ 300 nA
-     - 254.5
+     - 269.3
      - –
      - –
      - core extracted
    * - core_current
      - ≤ 600 nA
-     - 513.5
+     - 550.2
      - –
      - –
      - core extracted
    * - out_current
      - ≤ 50 nA
-     - 15.09
+     - 15.51
      - –
      - –
      - core extracted
 
-All figures come from one run: ``.ci/run`` in a clean clone of revision 954af03 with an
+All figures come from one run: ``.ci/run`` in a clean clone of revision a7432ef with an
 empty HOME, made on 2026-12-26 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
 netlist written by OpenROAD from the routed database). ``core extracted`` marks a
 transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
 the wake gate), which takes the core from its extracted layout.
 
 The mismatch row takes 30 samples. A longer run of the ``osc`` bench at tt with 200
-samples (``make mismatch`` on revision a004dfe, 2026-12-25, core extracted) gives a mean of
-100.17 kHz and sigma/mean of 3.66 %.
+samples (``make mismatch`` on revision 7d277fb, 2026-12-26, core extracted) gives a mean of
+99.19 kHz and sigma/mean of 3.90 %.
 
 The drawn core is judged by its own configuration, ``signoff/sevclk_core.toml``, with the
 results below from the same CI run.
@@ -368,7 +386,7 @@ item        limit            tt          from
 ==========  ===============  ==========  ===============
 DRC         0 errors         0           layout
 LVS         match            match       layout
-f_trimmed   98 to 102 kHz    100.268     extracted core
+f_trimmed   98 to 102 kHz    99.2966     extracted core
 ==========  ===============  ==========  ===============
 
 
@@ -381,7 +399,7 @@ The curves of frequency against temperature, code and supply come from the real-
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
 figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
-revision 954af03 named in section 4, plotted by ``scripts/plot_wake.tcl``.
+revision a7432ef named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -435,15 +453,15 @@ The ``f_trimmed`` row of the drawn core's configuration runs this search on the 
 core at typical (section 4).
 
 The step of section 4 is that of matched units. Under mismatch the units of the bank
-differ, and the binary step from code 7 to 8 swaps 15 of them. Over @E3N@ mismatch samples of the
-trim bank alone (``make mismatch``, @E3RUN@), the steps of the charge current, as shares of
+differ, and the binary step from code 7 to 8 swaps 15 of them. Over 200 mismatch samples of the
+trim bank alone (``make mismatch``, on 2026-12-26 from 07:37 on the working tree of that day (bank as built, PTAT branches of 18 units, three at a time) in 52 minutes), the steps of the charge current, as shares of
 its value at code 8, were as below.
 
 ==================================  =======  =======  =======  ===============
 step                                mean     sigma    worst    samples over 3 %
 ==================================  =======  =======  =======  ===============
-largest of each sample              @E3LM@   @E3LS@   @E3LW@   @E3LC@
-code 7 to 8                         @E3SM@   @E3SS@   @E3SW@   @E3SC@
+largest of each sample              3.25   0.23   4.07   192
+code 7 to 8                         3.01   0.40   4.07   104
 ==================================  =======  =======  =======  ===============
 
 A part can therefore need the code on either side of the one that the search picks, and
@@ -508,7 +526,7 @@ ct_column_open      Ct top-plate bar drawn to the first column     LVS of the dr
 9. Limits of this revision
 ==========================
 
-The comparator delay td is 1.0 to 1.5 us, so 4 td is 39 to 42 % of the period against a
+The comparator delay td is 0.84 to 1.18 us, so 4 td is 39 to 42 % of the period against a
 first budget of 5 % (row ``td_share``, CI run of section 4). The delay is set by the time
 that the idle node of the cell takes to reach the loop's turn-on level once the ramp
 passes the static trip point. Only the pair's excess current moves the node there, so a
@@ -523,7 +541,11 @@ The trim law is straight to within its offset u, but it is bent: the steps fall 
 against 20 % (row ``trim_range_up``). The lower range is met at every corner.
 
 The 30-sample frequency spread of section 4 meets its limit of 5 % but not the 4 % that the
-design aims at for a 30-sample figure.
+design aims at for a 30-sample figure; 200 samples give 3.90 %.
+
+The first gated edge comes 118.5 us after EN at slow, inside its limit of 150 us but over
+the design's wake budget of 95 us. The first CLKR phase after the start is much longer
+than the others (section 5).
 
 10. Not characterised
 =====================

@@ -559,7 +559,7 @@ plan gave cases E1 to E7. Each was accepted and built as below.
      - Breaks trim_range_up at tt and slow
      - Cell units of w=1 l=4, five times the W/L, and the ITAIL slope put u
        inside the band of -1.4 to 2.3 % for N0 = 26 at every corner on the
-       extracted core (section 4 of the README).
+       extracted core in the CI run.
      - ``trim_untracked`` row at every corner.
    * - E5
      - A pair in deep weak inversion is too wide: w of 35 to 70 um loads
@@ -638,9 +638,9 @@ the working tree on 2026-12-26, schematic unless marked extracted.
      - Cell units of w=1 l=2 gave f_sigma of 5.5 % over 30 samples.
      - Breaks f_sigma
      - Units of w=1 l=4: 4.2 % over 30 samples on the schematic, and
-       4.73 % on the extracted core as built in the CI run, inside the
+       4.81 % on the extracted core as built in the CI run, inside the
        5 % limit but over the 4 % that the plan asks of the 30-sample row.
-       The 200-sample run of the README gives the better estimate.
+       A 200-sample run (make mismatch) gives 3.90 %.
      - ``osc`` samples; ``make mismatch``.
    * - H6
      - On the extracted core the steps that turn bit 0 off are about 0.04
@@ -651,6 +651,15 @@ the working tree on 2026-12-26, schematic unless marked extracted.
        open.
      - ``trim`` at every corner (failure notes 1.13).
 
+   * - H7
+     - The first gated edge comes 118.5 us after EN at slow in the CI run,
+       against the plan's wake budget of 95 us; the first CLKR phase after
+       the start lasts about 45 us at tt.
+     - Margin on t_wake (limit 150 us)
+     - None yet; the cause has not been analysed.
+     - ``wake`` and ``wake_start`` at every corner.
+
 Not run in this review: the pair's inversion coefficient from a run, the
 cell bench over the codes before the core was drawn again (it was run
-after), and mismatch of the copy units against each other.
+after, failure notes 1.13), and mismatch of the copy units against each
+other.

@@ -215,7 +215,7 @@ fix. Entries are grouped by block.
 
    The 16-code bench at first read single codes up to 1 % off a smooth
    law (largest step 3.3 to 3.6 %). That was the bench's settle check
-   (benches 5.14), but it was taken at first for the load of the copy
+   (section 5.14), but it was taken at first for the load of the copy
    stacks, about a thousand w=1 l=8 unit gates on VBP and the gate lines,
    and copy units of eight w=0.42 l=8 devices in series were tried. Narrow
    devices carry far more than their W/L, about a fifth of Iu on 27 um2
@@ -230,7 +230,7 @@ fix. Entries are grouped by block.
    td: at 0.5 ITAIL the extracted core ran 3.3 % slower than at ITAIL.
 
    On the extracted core the 16-code bench, at a settle tolerance of
-   0.02 % and reltol 1e-4 (benches 5.14), gave for the circuit as built
+   0.02 % and reltol 1e-4 (section 5.14), gave for the circuit as built
    (copy units of eight bank units, VREF on 1.5 ITAIL, output devices
    w=0.5 l=3, tail of nine ITAIL):
 
@@ -242,7 +242,7 @@ fix. Entries are grouped by block.
    19.5 + code     -1.55 / -2.18 / 0.38   3.06 / 3.08 / 3.00    20.45 / 20.51 / 20.10
    ==============  =====================  ====================  ====================
 
-   The row for (20 + code) is the CI run of the README. At every slope
+   The row for (20 + code) is the CI run of revision a7432ef. At every slope
    the steps fall over the codes, at typical in the CI run from 3.03 % at
    code 1 to 2.87 % at code 15, about 0.4 % of a step a code: the law is bent as
    well as offset, and u, the offset, no longer sets the rows alone. The
@@ -670,8 +670,8 @@ fix. Entries are grouped by block.
    bias settles with a tail that two windows a few periods apart do not
    see, which read code 1 0.07 % high. Since the step's margin is 0.06
    points, the bench now runs at reltol 1e-4, takes a code once its
-   windows agree within 0.02 %, and waits 200 us before code 0. A corner
-   then takes about 9 minutes instead of 2.
+   windows agree within 0.02 %, and waits 200 us before code 0. In the CI
+   run a corner then took 177 s at most, against 123 s before.
 
 5.15 Fixture on a reference that steps
    With VREF biased from ITAIL, VREF steps by about 20 mV at each

@@ -12,8 +12,8 @@ raw clock edge after enable. The datasheet is `doc/datasheet.rst`.
 The comparator's window scales with the thermal voltage, ΔVH = 4 VTE (rH − 1)/(rH + 1)
 with VTE = n kT/q of its input pair, and Itune is mirrored from the PTAT current
 ΔVBE/R = (kT/q) ln 8 / R, so kT/q cancels in the first term of the period
-T = 2 Ct ΔVH / Itune + 4 td. The comparator delay td is the second term, about a third of
-the period. It follows 1/Itune as the first term does, because the comparator's tail and
+T = 2 Ct ΔVH / Itune + 4 td. The comparator delay td is the second term, 4 td being about
+40 % of the period. It follows 1/Itune as the first term does, because the comparator's tail and
 VREF's bias are copies of the trimmed bank (section 9).
 
 ## 1. Block diagram
@@ -50,53 +50,57 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| f_trimmed | 98 to 102 kHz | 100.4 | – | – | core extracted |
-| f_drift | -12 to 12 % | -4.758 to 5.075 | -4.66 to 4.755 | -5.142 to 5.594 | core extracted |
-| idd_run | ≤ 2.0 uA | 1.175 | – | – | core extracted |
-| idd_pd | ≤ 50 nA | – | – | 0.9195 | core extracted |
-| t_wake | ≤ 150 us | 51.13 | 70.7 | 38.91 | core extracted |
-| pulse_min | ≥ 40 % | 49.16 | 48.69 | 49.55 | core extracted |
-| ptat_pm | ≥ 55 deg | 84.85 | 88.09 | 82.52 | schematic |
-| ptat_start | ≥ 1  | 1 | 1 | 1 | schematic |
-| f_sigma | ≤ 0.05  | 0.03708 | – | – | core extracted |
-| trim_step | ≤ 3 % | 3.587 | 3.618 | 3.559 | core extracted |
-| trim_range_dn | ≥ 20 % | 27.53 | 27.62 | 27.3 | core extracted |
-| trim_range_up | ≥ 20 % | 22.64 | 22.67 | 22.39 | core extracted |
-| model_err | ≤ 3 % | 0.1915 | 0.06047 | 0.4079 | model |
-| f_typ | 98 to 102 kHz | 100.4 | – | – | core extracted |
-| f_corners | 60 to 160 kHz | 100.4 | 84.19 | 123.3 | core extracted |
-| logic_bench | ≤ 0  | 0 | – | – | Icarus |
-| logic_reset | ≤ 0  | 0 | – | – | Icarus |
-| flow_violations | ≤ 0  | 0 | – | – | OpenROAD |
+| f_trimmed | 98 to 102 kHz | 99.46 | – | – | core extracted |
+| f_drift | -12 to 12 % | -3.921 to 3.868 | -3.813 to 3.668 | -4.126 to 4.259 | core extracted |
+| idd_run | ≤ 2.0 uA | 1.229 | – | – | core extracted |
+| idd_pd | ≤ 50 nA | – | – | 0.9621 | core extracted |
+| t_wake | ≤ 150 us | 93.45 | 118.5 | 72.68 | core extracted |
+| pulse_min | ≥ 40 % | 48.63 | 48.41 | 49.4 | core extracted |
+| ptat_pm | ≥ 55 deg | 79.19 | 87.46 | 72.82 | schematic |
+| ptat_start | ≥ 1 | 1 | 1 | 1 | schematic |
+| f_sigma | ≤ 0.05 | 0.04806 | – | – | core extracted |
+| trim_step | ≤ 3 % | 3.034 | 3.047 | 2.978 | core extracted |
+| trim_range_dn | ≥ 20 % | 23.9 | 24.07 | 23.49 | core extracted |
+| trim_range_up | ≥ 20 % | 20.33 | 20.33 | 19.92 | core extracted |
+| model_err | ≤ 3 % | 0.03002 | 0.05545 | 0.2698 | model |
+| f_typ | 98 to 102 kHz | 99.29 | – | – | core extracted |
+| f_corners | 60 to 160 kHz | 99.29 | 83.25 | 121.8 | core extracted |
+| logic_bench | ≤ 0 | 0 | – | – | Icarus |
+| logic_reset | ≤ 0 | 0 | – | – | Icarus |
+| flow_violations | ≤ 0 | 0 | – | – | OpenROAD |
 | setup_slow | ≥ 0 ns | 98 | – | – | OpenROAD |
 | hold_slow | ≥ 0 ns | 0.3785 | – | – | OpenROAD |
 | setup_fast | ≥ 0 ns | 99.26 | – | – | OpenROAD |
 | hold_fast | ≥ 0 ns | 0.1223 | – | – | OpenROAD |
-| idd_pd_stretch | ≤ 10 nA | – | – | 0.9195 | stretch |
-| drift_temp_stretch | -6 to 6 % | -2.362 to 2.602 | -2.266 to 2.211 | -2.684 to 3.274 | stretch |
-| t_wake_fast_low_supply | ≤ 150 us | – | – | 44.68 | core extracted |
-| wake_ramp_early | ≤ 0  | – | 0 | 0 | core extracted |
-| wake_first_edge_early | ≥ 4  | 4 | 4 | 4 | core extracted |
-| wake_first_edge_late | ≤ 4  | 4 | 4 | 4 | core extracted |
-| wake_disable_at_edge | ≥ 40 % | 49.16 | 48.69 | 49.55 | core extracted |
-| wake_off_edges | ≤ 0  | 0 | 0 | 0 | core extracted |
-| wake_off_current | ≤ 50 nA | 0.6839 | 0.5006 | 1.243 | core extracted |
-| clkr_rise | ≤ 5 ns | 0.56 | 0.8 | 0.58 | core extracted |
-| clkr_fall | ≤ 5 ns | 0.4 | 0.47 | 0.54 | core extracted |
-| ptat_start_fast_low_supply | ≥ 1  | – | – | 1 | schematic |
-| ptat_tail_headroom | ≥ 100 mV | 743.8 | 386.4 | 1157 | schematic |
-| td_share | ≤ 5 % | 51.37 | 50.27 | 52.71 | core extracted |
-| comparator_pair_headroom | ≥ 90 mV | 392.4 | 223.8 | 565.4 | core extracted |
-| comparator_tail_headroom | ≥ 90 mV | 143.1 | 134.8 | 154 | core extracted |
-| ptat_current | ≤ 400 nA | 366.8 | – | – | core extracted |
-| trim_current | ≤ 300 nA | 254.5 | – | – | core extracted |
-| core_current | ≤ 600 nA | 513.5 | – | – | core extracted |
-| out_current | ≤ 50 nA | 15.09 | – | – | core extracted |
+| idd_pd_stretch | ≤ 10 nA | – | – | 0.9621 | stretch |
+| drift_temp_stretch | -6 to 6 % | -2.174 to 1.938 | -2.058 to 1.756 | -2.353 to 2.416 | stretch |
+| t_wake_fast_low_supply | ≤ 150 us | – | – | 72.78 | core extracted |
+| wake_ramp_early | ≤ 0 | – | 0 | 0 | core extracted |
+| wake_first_edge_early | ≥ 4 | 4 | 4 | 4 | core extracted |
+| wake_first_edge_late | ≤ 4 | 4 | 4 | 4 | core extracted |
+| wake_disable_at_edge | ≥ 40 % | 48.63 | 48.41 | 49.4 | core extracted |
+| wake_off_edges | ≤ 0 | 0 | 0 | 0 | core extracted |
+| wake_off_current | ≤ 50 nA | 1.58 | 1.352 | 2.22 | core extracted |
+| clkr_rise | ≤ 5 ns | 0.5 | 0.8 | 0.5 | core extracted |
+| clkr_fall | ≤ 5 ns | 0.4 | 0.4 | 0.5 | core extracted |
+| ptat_start_fast_low_supply | ≥ 1 | – | – | 1 | schematic |
+| ptat_tail_headroom | ≥ 100 mV | 736.8 | 380 | 1149 | schematic |
+| td_share | ≤ 5 % | 41.77 | 39.13 | 41.5 | core extracted |
+| td_share_tracked | ≤ 55 % | 41.77 | 39.13 | 41.5 | core extracted |
+| trim_untracked | -1.4 to 2.3 % | -0.6374 | -1.121 | 1.372 | core extracted |
+| timing_capacitor | 9.5 to 10.5 pF | 9.633 | – | – | core extracted |
+| comparator_pair_headroom | ≥ 90 mV | 319.9 | 148.5 | 490.1 | core extracted |
+| comparator_tail_headroom | ≥ 90 mV | 325.7 | 291.5 | 373.7 | core extracted |
+| ptat_current | ≤ 400 nA | 366.4 | – | – | core extracted |
+| trim_current | ≤ 300 nA | 269.3 | – | – | core extracted |
+| core_current | ≤ 600 nA | 550.2 | – | – | core extracted |
+| out_current | ≤ 50 nA | 15.51 | – | – | core extracted |
 
-All figures come from one run: `.ci/run` in a clean clone of revision 954af03 with an empty
+All figures come from one run: `.ci/run` in a clean clone of revision a7432ef with an empty
 HOME, on 2026-12-26 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
-written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step` and
-`td_share`, the two rows of `signoff/pending`, and its planted faults were all caught.
+written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step`,
+`trim_range_up` and `td_share`, the three rows of `signoff/pending`, with `td_share`
+recorded as out of reach, and its planted faults were all caught.
 
 The drawn core has its own configuration, `signoff/sevclk_core.toml`, whose figures from the
 same CI run are below.
@@ -105,7 +109,7 @@ same CI run are below.
 |---|---|---|---|
 | DRC | 0 errors | 0 | layout |
 | LVS | match | match | layout |
-| f_trimmed | 98 to 102 kHz | 100.268 | extracted core |
+| f_trimmed | 98 to 102 kHz | 99.2966 | extracted core |
 
 ## 3. Block currents
 
@@ -114,15 +118,15 @@ source, with ENA from a pin driver in place of the wake gate (which draws from V
 reads each block's supply current; its rows hold the budgets of the architecture. Figures
 are from the CI run of section 2, at tt, each the mean of two windows of two periods that
 agree within 1 % (10 % for the output stage, whose current flows in the CLKR edges). The
-whole IP draws 1.151 uA from VDDA and 0.024 uA from VDDD in the `osc` run of the same CI
+whole IP draws 1.204 uA from VDDA and 0.025 uA from VDDD in the `osc` run of the same CI
 run.
 
 | block | budget | tt |
 |---|---|---|
-| ptat | ≤ 400 nA | 366.8 |
-| trim | ≤ 300 nA | 254.5 |
-| core | ≤ 600 nA | 513.5 |
-| out | ≤ 50 nA | 15.09 |
+| ptat | ≤ 400 nA | 366.4 |
+| trim | ≤ 300 nA | 269.3 |
+| core | ≤ 600 nA | 550.2 |
+| out | ≤ 50 nA | 15.51 |
 
 ## 4. Ports
 
@@ -225,46 +229,52 @@ edge is the fourth CLKR edge and no gated edge follows the gate's closing at all
 run ended `SIGNOFF FAIL` for `td_share` alone, which this configuration does not list as
 pending. It took 1103 s beside the mismatch runs below.
 
-`make mismatch` ran on 2026-12-25 on revision a004dfe: 200 samples of the `osc` bench at tt
-with the core extracted, five at a time beside the crossing runs, in 44 minutes (32 to
-123 s a sample, median 45 s). Every sample settled within 0.2 % by 65 us. The untrimmed
-frequency has a mean of 100.17 kHz and a sigma of 3.66 kHz, so sigma/mean is 3.66 %
-against the limit of 5 % (`f_sigma` takes 30 samples in CI: 3.72 %).
+`make mismatch` ran on 2026-12-26 on revision 7d277fb, with the core extracted, as its two
+commands. The first, 200 samples of the `osc` bench at tt, four at a time beside the
+crossing runs, took 36 minutes: every sample settled, and the untrimmed frequency has a mean
+of 99.19 kHz and a sigma of 3.87 kHz, so sigma/mean is 3.90 % against the limit of
+5 % (`f_sigma` takes 30 samples in CI: 4.81 %). The second, the trim bank alone over 200
+samples (`mismatch/sevclk_bank.toml`), ran on 2026-12-26 from 07:37 on the working tree of that day (bank as built, PTAT branches of 18 units, three at a time) in 52 minutes. The steps of the charge current, as
+shares of its value at code 8, are below; the discharge current's are printed beside them.
+
+| step | mean | sigma | worst | samples over 3 % |
+|---|---|---|---|---|
+| largest of each sample | 3.25 | 0.23 | 4.07 | 192 |
+| code 7 to 8 | 3.01 | 0.40 | 4.07 | 104 |
 
 ## 8. Run time
 
-The CI run of section 2 (revision 954af03, a clean clone, an empty HOME, 8 cores and no
-other simulation on the machine) took 1386 s in all, under the 30 minutes that it is
-allowed: the build with the stock flow, 1284 s for `signoff run signoff/sevclk.toml`
-(1076 s of bench runs and 207 s of planted faults) and 24 s for `signoff/sevclk_core.toml`,
-with the gate bench on kit cells and the Tcl tests running beside the sign-off. Two runs
-of revisions 4c8f250 and e32914c, before the fixture's settle check, took 1372 and 1355 s,
-and three runs before the run-time changes of 4c8f250 took 1604 to 1804 s. The table lists the
-number of runs of each bench and the wall time of its longest run, which `.ci/run` prints
-from the run folders.
+The CI run of section 2 (revision a7432ef, a clean clone, an empty HOME, 8 cores, with one
+simulation of the mismatch run of section 7 finishing beside it in its first minutes) took
+1141 s in all, under the 30 minutes that it is allowed: the build with the stock flow,
+`signoff run signoff/sevclk.toml` with 784 s of bench runs and 261 s of planted faults, and
+`signoff/sevclk_core.toml`, with the gate bench on kit cells and the Tcl tests running beside
+the sign-off. The table lists the number of runs of each bench and the wall time of its
+longest run, which `.ci/run` prints from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| wake | 3 | 759 |
-| osc | 36 | 416 |
-| wake_ramp | 2 | 370 |
-| trim | 3 | 123 |
-| wake_start | 1 | 98 |
-| model | 3 | 95 |
-| ptat_start | 4 | 52 |
-| drift | 18 | 34 |
-| blocks | 1 | 28 |
-| ptat_loop | 3 | 8 |
-| pd | 1 | 5 |
+| wake | 3 | 456 |
+| osc | 36 | 313 |
+| ptat_start | 4 | 254 |
+| wake_ramp | 2 | 191 |
+| trim | 3 | 177 |
+| model | 3 | 102 |
+| wake_start | 1 | 45 |
+| drift | 18 | 29 |
+| ptat_loop | 3 | 24 |
+| blocks | 1 | 15 |
+| pd | 1 | 4 |
 | logic, flow | 1 each | 1 or less |
-| trim (core configuration) | 1 | 19 |
+| trim (core configuration) | 1 | 33 |
 
 The decks that hold the wake gate (the `osc` bench's nominal runs, `wake`, `wake_start`,
 `wake_ramp` and `pd`) need `trtol=1 chgtol=1e-18` for the kit's flip-flops and set the run
 time. The `osc` bench takes the window fixture in a second transient of its own at the
-default tolerances, and the clock generator's own runs (`drift`, `trim`, `blocks`, the
-mismatch samples and the model's transistor run) keep ngspice's default tolerances, the
-frequency runs among them with a 50 ns step (design failure notes, section 5.10). signoff
+default tolerances, and the clock generator's own runs (`drift`, `blocks`, the mismatch
+samples and the model's transistor run) keep ngspice's default tolerances, the frequency
+runs among them with a 50 ns step (design failure notes, section 5.10). `trim` runs at
+reltol 1e-4, because its steps must be read to a few hundredths of a point (section 5.14). signoff
 starts the runs in the order of the rows, so the project's rows of the longest runs come
 first among its own.
 
@@ -285,9 +295,13 @@ first among its own.
   3.05 % at slow (`trim_step`), and the upper range is 19.92 % at fast
   (`trim_range_up`). No slope of the ITAIL law meets both rows at every corner (design
   failure notes, section 1.13), and both stay open in `signoff/pending`.
-- The 30-sample frequency spread of the CI run, 4.73 %, meets its 5 % limit but not the
+- The 30-sample frequency spread of the CI run, 4.81 %, meets its 5 % limit but not the
   4 % that the architecture asks of a 30-sample row; the 200-sample run of section 7 gives
-  @SIGMA200@ %.
+  3.90 %.
+- The first gated edge comes 93.5 us after EN at tt and 118.5 us at slow (`t_wake`, limit
+  150 us), over the architecture's wake budget of 95 us at slow. The first CLKR phase after
+  the start lasts about 45 us at tt (figure in the datasheet, section 5), far longer than
+  the others; its cause has not been analysed in this revision.
 - The split of the period into window and delay in the `osc` bench rests on the
   fixture's thresholds, taken from two of its cycles in a row that agree within 0.5 mV,
   and the split moves with the time step, so the model fits its delay from the block
