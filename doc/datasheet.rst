@@ -453,16 +453,17 @@ The ``f_trimmed`` row of the drawn core's configuration runs this search on the 
 core at typical (section 4).
 
 The step of section 4 is that of matched units. Under mismatch the units of the bank
-differ, and the binary step from code 7 to 8 swaps 15 of them. Over 200 mismatch samples of the
-trim bank alone (``make mismatch``, on 2026-12-26 from 07:37 on the working tree of that day (bank as built, PTAT branches of 18 units, three at a time) in 52 minutes), the steps of the charge current, as shares of
-its value at code 8, were as below.
+differ, and the binary step from code 7 to 8 swaps 15 of them. Over 200 mismatch samples
+of the trim bank alone (``make mismatch`` on revision a7432ef, 2026-12-26, schematic of the
+PTAT core and the bank), the steps of the charge current, as shares of its value at code 8,
+were as below.
 
-==================================  =======  =======  =======  ===============
+==================================  =======  =======  =======  ================
 step                                mean     sigma    worst    samples over 3 %
-==================================  =======  =======  =======  ===============
-largest of each sample              3.25   0.23   4.07   192
-code 7 to 8                         3.01   0.40   4.07   104
-==================================  =======  =======  =======  ===============
+==================================  =======  =======  =======  ================
+largest of each sample              3.25     0.23     4.06     189
+code 7 to 8                         3.01     0.40     4.06     104
+==================================  =======  =======  =======  ================
 
 A part can therefore need the code on either side of the one that the search picks, and
 step 3 of the procedure allows for it.
