@@ -49,8 +49,8 @@ xbd  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xbt  tail  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=9 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboff ITAIL ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* VREF's diode stack (in the PTAT core) on about 1.5 ITAIL: a half-width
-* tail unit turned up 1:3 by a PMOS mirror. Its recovery after each
+* VREF's diode stack (in the PTAT core) on a half-width tail unit turned up
+* 1:3 by a PMOS mirror, nominally 1.5 ITAIL. Its recovery after each
 * decision follows ITAIL like the rest of the comparator, and the larger
 * current shortens it.
 xvn  vrm   ITAIL VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,16 +61,18 @@ xvp2 VREF  vrm   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as
 * Input pair
 * --------------------------------------------------------------------------
 * Low-VT pair in weak inversion, so the window follows n kT/q (about 50 mV
-* at typical). w=16 keeps the inversion coefficient near 0.1 at code 15, as
-* deeper inversion would widen the window over the codes, and a wider pair
-* would load the cell nodes. The lower VGS keeps the tail near 0.3 V.
+* at typical). w=16 is the plan's size for an inversion coefficient near
+* 0.1 at code 15 (not checked by a run here): a narrower pair widens the
+* window over the codes, a wider one loads the cell nodes. The lower VGS
+* keeps the tail near 0.3 V.
 xin1 d1 ct   tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xin2 d2 VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Neutralising dummies: half the pair's width with drain and source on the
 * opposite cell node, so each gate sees equal and opposite overlap charge
-* from the two cell nodes and a decision does not kick VREF. Off: the gate
-* sits far below the cell node.
+* when the two cell nodes swap at a decision. The idle node's slow travel
+* before the decision is not cancelled, and VREF still moves by about
+* 20 mV pp at tt. Off: the gate sits far below the cell node.
 xnd1 d1 VREF d1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd2 d2 ct   d2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -79,9 +81,10 @@ xnd2 d2 ct   d2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * --------------------------------------------------------------------------
 * w=1 l=4 units, near moderate inversion: the idle node's travel to the trip
 * point grows little with the current, so the delay follows 1/ITAIL over the
-* codes. l=4 rather than 2 halves the ratio's mismatch for f_sigma. Low-VT units
-* would sit closer to their turn-on level at the trip point, so their idle
-* diode conducts there and the window loses its kT/q law at 70 C.
+* codes. l=4 rather than 2 took f_sigma from 5.5 to 4.2 % (30 samples,
+* schematic). Low-VT units would sit closer to their turn-on level at the
+* trip point, so their idle diode conducts there and the window loses its
+* kT/q law at 70 C.
 xl1 d1 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl4 d2 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx2 d1 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -81,15 +81,51 @@ xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.2
 * --------------------------------------------------------------------------
 * ITAIL = (20 + code) copy units on the bank's own gate lines, so the
 * comparator's tail, cell and output branch follow Itune, and so does the
-* comparator delay. The fixed part is 6 units short of the bank's 26,
-* which makes the delay fall slightly faster than 1/Itune and cancels the
-* period's untracked part (trim.untracked_pct). A copy unit (below) carries
-* about a sixth of Iu.
-xtf  ITAIL VBP  VDDA VDDA sevclk_trim_copy m=20
-xt0  ITAIL gp0  VDDA VDDA sevclk_trim_copy m=1
-xt1  ITAIL gp1  VDDA VDDA sevclk_trim_copy m=2
-xt2  ITAIL gp2  VDDA VDDA sevclk_trim_copy m=4
-xt3  ITAIL gp3  VDDA VDDA sevclk_trim_copy m=8
+* comparator delay. The fixed part is 6 units short of the bank's 26, so
+* the delay falls faster than 1/Itune (td Itune 5 to 15 % lower at code 8
+* than at code 0 in the cell bench, run with a fixed part of 19.5), which
+* centres the period's untracked part (trim.untracked_pct) in its band. A copy unit (below) carries about
+* a sixth of Iu.
+* fixed part, twenty copy units
+xtf1  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf2  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf3  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf4  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf5  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf6  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf7  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf8  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf9  ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf10 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf11 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf12 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf13 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf14 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf15 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf16 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf17 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf18 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf19 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+xtf20 ITAIL VBP  VDDA VDDA sevclk_trim_copy
+* bit 0, 1 copy unit
+xt01  ITAIL gp0  VDDA VDDA sevclk_trim_copy
+* bit 1, 2 copy units
+xt11  ITAIL gp1  VDDA VDDA sevclk_trim_copy
+xt12  ITAIL gp1  VDDA VDDA sevclk_trim_copy
+* bit 2, 4 copy units
+xt21  ITAIL gp2  VDDA VDDA sevclk_trim_copy
+xt22  ITAIL gp2  VDDA VDDA sevclk_trim_copy
+xt23  ITAIL gp2  VDDA VDDA sevclk_trim_copy
+xt24  ITAIL gp2  VDDA VDDA sevclk_trim_copy
+* bit 3, 8 copy units
+xt31  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt32  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt33  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt34  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt35  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt36  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt37  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+xt38  ITAIL gp3  VDDA VDDA sevclk_trim_copy
 
 * gate-line wiring
 cvbn vbn VSS 5f

@@ -203,17 +203,22 @@ proc measure::pulse_min_pct {widths period} {
 # --------------------------------------------------------------------------
 # Trim
 # --------------------------------------------------------------------------
+# Sixteen positive numbers, one a trim code
+proc measure::check_codes {values what whats} {
+    if {[llength $values] != 16} {
+        error "measure: [llength $values] $whats, not 16"
+    }
+    foreach value $values {
+        if {![measure::is_number $value] || $value <= 0} {
+            error "measure: $what '$value' is not a positive number"
+        }
+    }
+}
+
 # From the 16 code frequencies: the code nearest the target, its frequency,
 # the largest adjacent step and both ranges, as shares of f(code 8)
 proc measure::trim_figures {frequencies target} {
-    if {[llength $frequencies] != 16} {
-        error "measure: [llength $frequencies] trim frequencies, not 16"
-    }
-    foreach frequency $frequencies {
-        if {![measure::is_number $frequency] || $frequency <= 0} {
-            error "measure: trim frequency '$frequency' is not a positive number"
-        }
-    }
+    measure::check_codes $frequencies "trim frequency" "trim frequencies"
     set centre [lindex $frequencies 8]
     set best_code 0
     set best_error Inf
@@ -309,14 +314,7 @@ proc measure::code_values {figures prefix} {
 # Steps between adjacent codes as shares of the value at code 8, in percent;
 # element k - 1 is the step from code k - 1 to code k
 proc measure::code_steps {values} {
-    if {[llength $values] != 16} {
-        error "measure: [llength $values] code values, not 16"
-    }
-    foreach value $values {
-        if {![measure::is_number $value] || $value <= 0} {
-            error "measure: code value '$value' is not a positive number"
-        }
-    }
+    measure::check_codes $values "code value" "code values"
     set centre [lindex $values 8]
     set steps {}
     foreach lower [lrange $values 0 end-1] upper [lrange $values 1 end] {
