@@ -20,7 +20,7 @@ sevclk model: period, window and delay of the blocks on their own bias
 .param ramp_units = 8
 vfix   vdd_fix 0 {vdd}
 xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-xftail fix_itail vbp vdd_fix vdd_fix sevclk_trim_copy m={tail_units}
+xftail fix_itail vbp vdd_fix vdd_fix sevclk_trim_copy units={tail_units}
 xfchg  fix_csrc  vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdis  fix_dsnk  xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -57,7 +57,7 @@ cload  clk 0 10f
 * supply to keep its current out of idd_ua.
 vfix   vdd_fix 0 {vdd}
 xfix   vdd_fix 0 vdd_fix 0 fix_vref fix_ichg fix_idis fix_itail fix_vo fix_start sevclk_core
-xftail fix_itail xdut.xgen.vbp vdd_fix vdd_fix sevclk_trim_copy m={tail_units}
+xftail fix_itail xdut.xgen.vbp vdd_fix vdd_fix sevclk_trim_copy units={tail_units}
 xfchg  fix_csrc  xdut.xgen.vbp vdd_fix vdd_fix sky130_fd_pr__pfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdis  fix_dsnk  xdut.xgen.xtrim.vbn 0 0       sky130_fd_pr__nfet_01v8 w=1 l=8 mult={ramp_units} m={ramp_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 

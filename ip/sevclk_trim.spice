@@ -86,46 +86,12 @@ xd3  IDIS gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8  ad=0.29 as=0.2
 * than at code 0 in the cell bench, run with a fixed part of 19.5), which
 * centres the period's untracked part (trim.untracked_pct) in its band. A copy unit (below) carries about
 * a sixth of Iu.
-* fixed part, twenty copy units
-xtf1  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf2  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf3  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf4  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf5  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf6  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf7  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf8  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf9  ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf10 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf11 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf12 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf13 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf14 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf15 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf16 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf17 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf18 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf19 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-xtf20 ITAIL VBP  VDDA VDDA sevclk_trim_copy
-* bit 0, 1 copy unit
-xt01  ITAIL gp0  VDDA VDDA sevclk_trim_copy
-* bit 1, 2 copy units
-xt11  ITAIL gp1  VDDA VDDA sevclk_trim_copy
-xt12  ITAIL gp1  VDDA VDDA sevclk_trim_copy
-* bit 2, 4 copy units
-xt21  ITAIL gp2  VDDA VDDA sevclk_trim_copy
-xt22  ITAIL gp2  VDDA VDDA sevclk_trim_copy
-xt23  ITAIL gp2  VDDA VDDA sevclk_trim_copy
-xt24  ITAIL gp2  VDDA VDDA sevclk_trim_copy
-* bit 3, 8 copy units
-xt31  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt32  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt33  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt34  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt35  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt36  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt37  ITAIL gp3  VDDA VDDA sevclk_trim_copy
-xt38  ITAIL gp3  VDDA VDDA sevclk_trim_copy
+* fixed part of twenty copy units, then bits 0 to 3 of 1, 2, 4 and 8
+xtf  ITAIL VBP  VDDA VDDA sevclk_trim_copy units=20
+xt0  ITAIL gp0  VDDA VDDA sevclk_trim_copy units=1
+xt1  ITAIL gp1  VDDA VDDA sevclk_trim_copy units=2
+xt2  ITAIL gp2  VDDA VDDA sevclk_trim_copy units=4
+xt3  ITAIL gp3  VDDA VDDA sevclk_trim_copy units=8
 
 * gate-line wiring
 cvbn vbn VSS 5f
@@ -171,13 +137,14 @@ xoff out onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 * --------------------------------------------------------------------------
 * The bank's own device, so that the copy follows the bank over
 * temperature and process: eight in series carry about a sixth of Iu.
-.subckt sevclk_trim_copy d g s b
-xc1 d  g n1 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2 n1 g n2 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3 n2 g n3 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc4 n3 g n4 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5 n4 g n5 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc6 n5 g n6 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc7 n6 g n7 b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc8 n7 g s  b sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* units stacks side by side share their inner nodes, as parallel units do.
+.subckt sevclk_trim_copy d g s b units=1
+xc1 d  g n1 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2 n1 g n2 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3 n2 g n3 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc4 n3 g n4 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5 n4 g n5 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc6 n5 g n6 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc7 n6 g n7 b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc8 n7 g s  b sky130_fd_pr__pfet_01v8 w=1 l=8 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sevclk_trim_copy
