@@ -422,7 +422,8 @@ revision a7432ef named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 With EN low the wake-up gate holds ENA low, and every analog block is off: the PTAT core's
 gates are pulled to their rails, the banks' gate lines are parked, Ct is clamped to VSS,
-and CLKR and CLK are low. The supply current is then the ``idd_pd`` figure of section 4.
+and CLKR and CLK are low. The VDDA current is then the ``idd_pd`` figure of section 4; the
+wake-up gate's leakage on VDDD comes on top of it.
 
 When EN rises, ENA rises at once. The PTAT core starts from zero current through its DC
 start-up branch and raises RDY once its current passes half its design value. The start
