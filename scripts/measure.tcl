@@ -350,3 +350,136 @@ proc measure::sample_statistics {values limit} {
     return [dict create mean [dict get $spread mean] sigma [dict get $spread sigma] \
         worst $worst over $over]
 }
+
+# --------------------------------------------------------------------------
+# Loop gain
+# --------------------------------------------------------------------------
+# Complex numbers are {re im} pairs
+proc measure::complex_add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc measure::complex_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc measure::complex_inv {a} {
+    lassign $a ar ai
+    set norm [expr {$ar * $ar + $ai * $ai}]
+    if {$norm == 0} {
+        error "measure: division by a complex zero"
+    }
+    list [expr {$ar / $norm}] [expr {-$ai / $norm}]
+}
+
+# Tian's loop gain at a break from a voltage injection in series (current
+# Iv through the probe, voltage Vv on the load side) and a current injection
+# on the load side (Ii, Vi):
+#   T = -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii))
+proc measure::tian_loop {iv vv ii vi} {
+    set count [llength $iv]
+    if {[llength $vv] != $count || [llength $ii] != $count || [llength $vi] != $count} {
+        error "measure: the four probe responses differ in length"
+    }
+    foreach {name first second} [list voltage $iv $vv current $ii $vi] {
+        set applied 0
+        foreach value [concat {*}$first {*}$second] {
+            if {[measure::is_number $value] && $value != 0} { set applied 1; break }
+        }
+        if {!$applied} {
+            error "measure: the $name injection reads zero at every frequency, so it was not applied"
+        }
+    }
+    set loop {}
+    foreach a $iv b $vv c $ii d $vi {
+        foreach value [list {*}$a {*}$b {*}$c {*}$d] {
+            if {![measure::is_number $value]} {
+                error "measure: probe response '$value' is not a number"
+            }
+        }
+        set cross [measure::complex_add [measure::complex_mul $a $d] \
+            [measure::complex_mul {-1 0} [measure::complex_mul $b $c]]]
+        set sum [measure::complex_add [measure::complex_mul {2 0} $cross] \
+            [measure::complex_add $b $c]]
+        set denominator [measure::complex_add {1 0} \
+            [measure::complex_mul {-1 0} [measure::complex_inv $sum]]]
+        lappend loop [measure::complex_mul {-1 0} [measure::complex_inv $denominator]]
+    }
+    return $loop
+}
+
+# Phase margin, unity-gain frequency and low-frequency gain of a loop gain
+# given at rising frequencies. The loop must be negative feedback at the
+# first frequency (phase within 45 degrees of zero) and fall through 0 dB;
+# the last such fall sets the margin.
+proc measure::loop_margin {frequencies loop} {
+    if {[llength $frequencies] != [llength $loop]} {
+        error "measure: frequencies and loop gain differ in length"
+    }
+    if {[llength $frequencies] < 3} {
+        error "measure: fewer than three frequencies"
+    }
+    set gains {}
+    set phases {}
+    set previous_frequency 0
+    foreach frequency $frequencies value $loop {
+        if {![measure::is_number $frequency] || $frequency <= $previous_frequency} {
+            error "measure: frequency '$frequency' is not a positive number above the one before"
+        }
+        set previous_frequency $frequency
+        lassign $value re im
+        if {![measure::is_number $re] || ![measure::is_number $im] || ($re == 0 && $im == 0)} {
+            error "measure: loop gain '$value' is not a non-zero complex number"
+        }
+        lappend gains [expr {10.0 * log10($re * $re + $im * $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {[llength $phases] > 0} {
+            set last [lindex $phases end]
+            set phase [expr {$phase - 360.0 * round(($phase - $last) / 360.0)}]
+        }
+        lappend phases $phase
+    }
+    if {abs([lindex $phases 0]) > 45.0} {
+        error [format "measure: loop phase %.1f deg at the first frequency, not negative feedback" \
+            [lindex $phases 0]]
+    }
+    if {[lindex $gains end] >= 0} {
+        error "measure: loop gain still at or above 0 dB at the last frequency"
+    }
+    set crossing -1
+    for {set k 0} {$k < [llength $gains] - 1} {incr k} {
+        if {[lindex $gains $k] >= 0 && [lindex $gains $k+1] < 0} { set crossing $k }
+    }
+    if {$crossing < 0} {
+        error "measure: loop gain never falls through 0 dB"
+    }
+    set g0 [lindex $gains $crossing]
+    set g1 [lindex $gains $crossing+1]
+    set fraction [expr {$g0 / ($g0 - $g1)}]
+    set f0 [lindex $frequencies $crossing]
+    set f1 [lindex $frequencies $crossing+1]
+    set unity [expr {$f0 * pow($f1 / double($f0), $fraction)}]
+    set p0 [lindex $phases $crossing]
+    set p1 [lindex $phases $crossing+1]
+    set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+    return [dict create pm_deg [expr {180.0 + $phase}] ugf_hz $unity dc_gain_db [lindex $gains 0]]
+}
+
+# Lowest of a list of numbers
+proc measure::lowest {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set result {}
+    foreach value $values {
+        if {![measure::is_number $value]} {
+            error "measure: '$value' is not a number"
+        }
+        if {$result eq {} || $value < $result} { set result $value }
+    }
+    return $result
+}

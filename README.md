@@ -181,7 +181,7 @@ that it has reached before it measures, and a run that does not reach that state
 | `trim` | 200 us from the operating point, then at each code two windows of two and three CLKR periods whose mean periods agree within 0.02 %, within 40 periods of the code change |
 | `drift` | at each temperature and supply point, two windows of three CLKR periods that agree within 0.2 % by 400 us |
 | `osc` | five CLK rising edges after 100 us that carry CLKR's own edges within 1 us, with the two halves of the four periods agreeing within 0.2 %, then the fixture's thresholds from two cycles in a row within 0.5 mV; each mismatch sample settled within 0.2 % by 300 us |
-| `ptat_loop` | the core current within 10 % of the corner's law (kT/q) ln 8 / R, the same within 0.1 % at 1 and 20 us of a transient from that point, and unmoved within 0.1 % when the loop is opened for the probe |
+| `ptat_loop` | in each half period, held with VO at its rail, START low and Ct at VREF's level, VREF within 2 mV of that level, the core current within 10 % of the corner's law (kT/q) ln 8 / R, and the same within 0.1 % at 1 and 20 us of a transient from that point |
 | `ptat_start` | the EN-low state at the end of a 200 us transient from rest, with the core current under 1 % of the corner's law before EN rises |
 
 ## 7. Use
