@@ -604,7 +604,7 @@ the working tree on 2026-12-26, schematic unless marked extracted.
      - Breaks f_drift and ptat_pm
      - Copy units of eight bank units in series, and VREF biased from the
        core. The loop bench carries the trim block itself in place of 160
-       unit gates: 81.5, 85.6 and 75.4 degrees at tt, slow and fast.
+       unit gates.
      - ``drift`` and ``ptat_loop`` at every corner.
    * - H2
      - The osc fixture's thresholds, taken against the DUT's VREF, did
@@ -658,6 +658,13 @@ the working tree on 2026-12-26, schematic unless marked extracted.
      - Margin on t_wake (limit 150 us)
      - None yet; the cause has not been analysed.
      - ``wake`` and ``wake_start`` at every corner.
+   * - H8
+     - With the clock generator on VBP and both injections applied, the
+       PTAT loop had 50.8 degrees at fast. Earlier margins read current
+       injection alone.
+     - Breaks ptat_pm
+     - VBP behind 1 MOhm, bypassed during start-up: 64.1 degrees or more.
+     - ``ptat_loop``, 27 points
 
 Not run in this review: the pair's inversion coefficient from a run, the
 cell bench over the codes before the core was drawn again (it was run

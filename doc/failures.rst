@@ -428,9 +428,24 @@ fix. Entries are grouped by block.
    The loop bench loaded VBP with 160 unit gates. The copy stacks of the
    trim block add several hundred, and with reference copies of sixteen
    bank units in series for VREF the margin fell to 51.9 degrees at fast.
-   The bench now carries the trim block itself at code 15, and with VREF
-   biased from the core the margin is 75 to 86 degrees (schematic runs of
-   2026-12-26).
+   The bench then carried the trim block itself at code 15 and ten unit
+   gates. Its margins read current injection alone (section 5.16).
+
+2.21 Loop margin with the clock generator on VBP
+   With both injections applied and VBP loaded by the clock generator at
+   code 8, the margin was 50.8 degrees at fast, 70 C and 1.98 V and 54.8
+   degrees at tt, and under 55 degrees at 15 of the 27 supply and
+   temperature points. The second pole sat at VBP, where the output
+   diode's 1/gm (a few hundred kOhm at 108 nA) drove about 10 pF of the
+   trim block's gates, close to the 27 to 36 kHz crossover. A Miller
+   capacitor 1.5 times larger gave 59.5 degrees at fast and a tail of two
+   units 56.4 degrees, both by a slower crossover. VBP now reaches the trim
+   block and the output bias through 1 MOhm of res_high_po, so their gates
+   leave the loop above about 16 kHz: 64.1 to 68.4 degrees at the 27
+   points. The resistor alone delayed the first gated edge by 14 to 19 us,
+   because the banks then followed the core with a 10 us time constant, so
+   a transmission gate bypasses it while the start-up pulls. With it the
+   first gated edge comes 2.0 to 3.6 us later than before the change.
 
 3. Output stage
 ===============
@@ -684,6 +699,17 @@ fix. Entries are grouped by block.
    started 0.7 V below its window until it did. The osc bench also waits
    100 us instead of 40 us before it takes the DUT's frequency, because the
    bias now settles more slowly from the start.
+
+5.16 Loop gain from current injection alone
+   The loop bench's voltage probe was declared with ``ac 0`` and never
+   raised before its first AC run, so Tian's formula reduced to current
+   injection alone. At VBP, a node of gates only, that read about 142 dB
+   at DC and margins of 73 to 87 degrees, and the bench's gain check let
+   it pass. Every margin in sections 1.13, 2.2, 2.17 and 2.20 came from
+   that bench. The loop gain is now computed by the bench's Tcl
+   post-script, which fails when either injection reads zero at every
+   frequency or the low-frequency gain lies outside 20 to 100 dB, and is
+   tested on two analytic loops behind the same probe.
 
 6. Layout
 =========
