@@ -443,9 +443,14 @@ fix. Entries are grouped by block.
    block and the output bias through 1 MOhm of res_high_po, so their gates
    leave the loop above about 16 kHz: 64.1 to 68.4 degrees at the 27
    points. The resistor alone delayed the first gated edge by 14 to 19 us,
-   because the banks then followed the core with a 10 us time constant, so
-   a transmission gate bypasses it while the start-up pulls. With it the
-   first gated edge comes 2.0 to 3.6 us later than before the change.
+   because the banks then followed the core with a 10 us time constant. A
+   transmission gate across it, on while the start-up pulls, gave the
+   time back, but once off it sat with a few mV across it, and ngspice
+   took three times the Newton iterations through every start (the CI run
+   of f5d2c19 took 2241 s against 1141 s). The start-up's pull now takes
+   VBP through a second switch of its own, so no device idles at zero
+   volts across, and the first gated edge comes 84.1, 114.6 and 60.0 us
+   after EN at tt, slow and fast (93.5, 118.5 and 72.7 us before).
 
 3. Output stage
 ===============

@@ -87,16 +87,10 @@ xlink drive vbp_core sky130_fd_pr__res_generic_po w=1 l=0.5
 * VBP isolation
 * The trim block and the output bias hang about 10 pF of gates on VBP. On
 * the output diode's 1/gm that pole sat near the 27 to 36 kHz crossover;
-* behind 1 MOhm the gates leave the loop above about 16 kHz. No DC current
-* flows, so VBP equals vbp_core.
+* behind 1 MOhm the gates leave the loop above about 16 kHz. Only the start
+* switch's leakage flows, so VBP is within a few uV of vbp_core.
 xiso1  vbp_core iso  VSS  sky130_fd_pr__res_high_po_0p35 l=500
 xiso2  iso      VBP  VSS  sky130_fd_pr__res_high_po_0p35 l=500
-
-* Bypass the isolation while the start-up pulls (go high), so the banks
-* start with the core. Without it the first gated edge came 14 to 19 us
-* later.
-xbyn   vbp_core go   VBP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbyp   vbp_core stop VBP  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Ready detector
@@ -134,9 +128,13 @@ xkicke kick     ENAB    kicks   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1  
 xsd    kick     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Pull VBP with six times the start current, through the dead zone where
-* the core carries nothing and VBP, bypassed, holds about 10 pF of gates.
+* the core carries nothing and VBP holds about 10 pF of gates. The pull
+* takes drive and VBP through a switch each, so the isolation is bypassed
+* while it acts and the banks start with the core; without the second
+* switch the first gated edge came 14 to 19 us later.
 xpull  pull     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    mult=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsw   drive    go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsw2  VBP      go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptie  pull     stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * The brake is a diode of about ten times the output diode on VBP. It
