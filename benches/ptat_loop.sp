@@ -83,8 +83,8 @@ rtk   tk 0 1
 * The probe bridges the PTAT block's output link, which is opened below, so
 * it carries the whole loop current. It is at 0 V, so the bias point is
 * kept.
-vprobe xgen.xptat.vbp_core xgen.xptat.drive dc 0 ac 0
-iprobe 0 xgen.xptat.vbp_core dc 0 ac 0
+vprobe xgen.vbp xgen.xptat.drive dc 0 ac 0
+iprobe 0 xgen.vbp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -171,13 +171,13 @@ foreach half 0 1
   alter iprobe acmag = 0
   ac dec 20 0.01 100meg
   let iv = vprobe#branch
-  let vv = v(xgen.xptat.vbp_core)
+  let vv = v(xgen.vbp)
   set voltrun = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 20 0.01 100meg
   let ii = vprobe#branch
-  let vi = v(xgen.xptat.vbp_core)
+  let vi = v(xgen.vbp)
   let iv = {$voltrun}.iv
   let vv = {$voltrun}.vv
   let iv_re = real(iv)

@@ -659,11 +659,11 @@ the working tree on 2026-12-26, schematic unless marked extracted.
      - None yet; the cause has not been analysed.
      - ``wake`` and ``wake_start`` at every corner.
    * - H8
-     - With the clock generator on VBP and both injections applied, the
-       PTAT loop had 50.8 degrees at fast. Earlier margins read current
-       injection alone.
+     - With the clock generator on VBP and both injections, the PTAT loop
+       had 50.8 degrees at fast; earlier figures read one injection.
      - Breaks ptat_pm
-     - VBP behind 1 MOhm, bypassed during start-up: 64.1 degrees or more.
+     - 21-unit output diode, 0.63 pF Miller capacitor: 58.9 degrees or
+       more.
      - ``ptat_loop``, 27 points
 
 Not run in this review: the pair's inversion coefficient from a run, the

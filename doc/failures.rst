@@ -437,20 +437,29 @@ fix. Entries are grouped by block.
    degrees at tt, and under 55 degrees at 15 of the 27 supply and
    temperature points. The second pole sat at VBP, where the output
    diode's 1/gm (a few hundred kOhm at 108 nA) drove about 10 pF of the
-   trim block's gates, close to the 27 to 36 kHz crossover. A Miller
-   capacitor 1.5 times larger gave 59.5 degrees at fast and a tail of two
-   units 56.4 degrees, both by a slower crossover. VBP now reaches the trim
-   block and the output bias through 1 MOhm of res_high_po, so their gates
-   leave the loop above about 16 kHz: 64.1 to 68.4 degrees at the 27
-   points. The resistor alone delayed the first gated edge by 14 to 19 us,
-   because the banks then followed the core with a 10 us time constant. A
-   transmission gate across it, on while the start-up pulls, gave the
-   time back, but once off it sat with a few mV across it, and ngspice
-   took three times the Newton iterations through every start (the CI run
-   of f5d2c19 took 2241 s against 1141 s). The start-up's pull now takes
-   VBP through a second switch of its own, so no device idles at zero
-   volts across, and the first gated edge comes 84.1, 114.6 and 60.0 us
-   after EN at tt, slow and fast (93.5, 118.5 and 72.7 us before).
+   trim block's gates, close to the 27 to 36 kHz crossover. Three fixes
+   were tried.
+
+   A Miller capacitor of 0.88 pF moved the crossover down and gave 62.2
+   degrees, but the core then settled so slowly after the start-up let go
+   that the start at slow took 54 us against its 50 us band. A tail of two
+   units with a 20-unit diode and 0.56 pF failed the same way (59 us).
+
+   VBP fed to the trim block and the output bias through 1 MOhm of
+   res_high_po took their gates out of the loop above about 16 kHz and gave
+   64.1 to 68.4 degrees, with the start-up pulling VBP through a switch of
+   its own so that the banks did not lag the core. In its CI run, though,
+   the 30-sample frequency spread read 5.08 % against 5 % (4.81 % before),
+   because the added devices re-drew the mismatch of every device after
+   them (section 5.17), not because the isolation carries any current. The
+   change was left out.
+
+   The output diode now has 21 units (about 133 nA) and the Miller
+   capacitor is 0.63 pF, which raises the second pole and lowers the
+   crossover together without adding a device: 58.9 to 65.3 degrees at
+   the 27 points, the start at slow in 46 us, and 25 nA more in the PTAT
+   core (391 nA of its 400 nA budget). The margin stays short of the 60
+   degrees that the design aims at.
 
 3. Output stage
 ===============
@@ -715,6 +724,21 @@ fix. Entries are grouped by block.
    post-script, which fails when either injection reads zero at every
    frequency or the low-frequency gain lies outside 20 to 100 dB, and is
    tested on two analytic loops behind the same probe.
+
+5.17 Mismatch samples re-drawn by an added device
+   The kit's models draw each device's mismatch in netlist order from the
+   sample's seed, so a device added to the PTAT core gives every device
+   after it, the banks and the comparator included, a new draw. Two
+   electrically equal variants of the VBP isolation (section 2.21) moved
+   single samples of the ``osc`` bench by up to 4.5 % and read 4.40 and
+   5.08 % over the 30 samples, against 4.81 % before, while the core
+   currents of the PTAT block, drawn before the added devices, stayed the
+   same to five digits. A change that adds or removes devices therefore
+   re-rolls the 30-sample spread, whose standard error is about 0.5 %.
+   Runs of the ``ptat_loop`` deck's held state over the same 30 seeds,
+   outside CI, put the spread of the PTAT current at 3.8 %, mostly from
+   the amplifier's offset: 1.8 mV against the 54 mV dVBE, in about equal
+   shares from the input pair and the mirror load.
 
 6. Layout
 =========

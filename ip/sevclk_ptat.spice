@@ -11,7 +11,7 @@ xenp   ENAB     ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=
 xenn   ENAB     ENA  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * power-down clamps
-xoffp  vbp_core ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp  VBP      ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffs  stage1   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffm  mirror   ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffr  VREF     ENAB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,8 +32,8 @@ xoffn  notready ENA  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * PTAT core
 * --------------------------------------------------------------------------
 * two branches of 17 units each, so that a unit on VBP carries about 6.3 nA
-xcore1 emit1 vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcore2 rtop  vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore1 emit1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore2 rtop  VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1:8 pnp pair, collector and base on VSS
 xq1 VSS VSS emit1 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -61,7 +61,7 @@ xr16 seg15 emit8 VSS sky130_fd_pr__res_high_po w=0.5 l=47.4
 * Amplifier
 * --------------------------------------------------------------------------
 * tail of 3 units, 19 nA
-xtail tail vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low-VT pair in its own well, so the tail keeps headroom at 1.62 V and 0 C.
 * 128 um2 a side holds the offset near 1.4 mV against the 54 mV dVBE.
@@ -72,25 +72,22 @@ xin2 stage1 rtop  tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 mult=2 m=2 ad=2.
 xld1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Second stage at 108 nA into a 17-unit diode. The driver is short to keep
-* stage1 light, and its density offset is divided by the first-stage gain.
+* Second stage at about 133 nA into a 21-unit diode. Its 1/gm and about
+* 10 pF of the trim block's gates on VBP set the loop's second pole, so the
+* diode runs four units above a core branch; at 17 units the margin was
+* 51 deg at fast. The driver is short to keep stage1 light, and its
+* density offset is divided by the first-stage gain.
 xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=21 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Miller capacitor, about 0.5 pF
-xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Miller capacitor, about 0.63 pF. A larger one slows the settling after
+* the start-up lets go, and at 0.88 pF the start at slow left its 50 us
+* band.
+xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * Keep the amplifier output on its own net up to this poly link, so that
 * the loop bench can open it and insert its probe.
-xlink drive vbp_core sky130_fd_pr__res_generic_po w=1 l=0.5
-
-* VBP isolation
-* The trim block and the output bias hang about 10 pF of gates on VBP. On
-* the output diode's 1/gm that pole sat near the 27 to 36 kHz crossover;
-* behind 1 MOhm the gates leave the loop above about 16 kHz. Only the start
-* switch's leakage flows, so VBP is within a few uV of vbp_core.
-xiso1  vbp_core iso  VSS  sky130_fd_pr__res_high_po_0p35 l=500
-xiso2  iso      VBP  VSS  sky130_fd_pr__res_high_po_0p35 l=500
+xlink drive VBP sky130_fd_pr__res_generic_po w=1 l=0.5
 
 * --------------------------------------------------------------------------
 * Ready detector
@@ -101,8 +98,8 @@ xiso2  iso      VBP  VSS  sky130_fd_pr__res_high_po_0p35 l=500
 * current above about half its design value). The amplifier's own mirror
 * is not used, because the start-up drives stage1 and feeds that pair
 * backwards while the core is still dead.
-xrdyp  notready vbp_core VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdt   rdytail  vbp_core VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyp  notready VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdt   rdytail  VBP     VDDA    VDDA    sky130_fd_pr__pfet_01v8     w=1    l=8    mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrd1   rdyside  emit1   rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrd2   VSS      rtop    rdytail rdytail sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdd   rdyside  rdyside VSS     VSS     sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,16 +125,12 @@ xkicke kick     ENAB    kicks   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1  
 xsd    kick     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Pull VBP with six times the start current, through the dead zone where
-* the core carries nothing and VBP holds about 10 pF of gates. The pull
-* takes drive and VBP through a switch each, so the isolation is bypassed
-* while it acts and the banks start with the core; without the second
-* switch the first gated edge came 14 to 19 us later.
+* the core carries nothing and VBP holds about 10 pF of gates.
 xpull  pull     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    mult=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsw   drive    go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsw2  VBP      go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptie  pull     stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The brake is a diode of about ten times the output diode on VBP. It
+* The brake is a diode of about eight times the output diode on VBP. It
 * takes most of the pull once the core conducts, so VBP settles on its own
 * within a factor of two of the design current, with no comparator in the
 * way.
@@ -167,7 +160,6 @@ cw3  tail     VSS 2f
 cw4  emit1    VSS 2f
 cw5  rtop     VSS 2f
 cw6  drive    VSS 5f
-cw11 vbp_core VSS 5f
 cw7  notready VSS 2f
 cw8  rdyside  VSS 1f
 cw9  kick     VSS 2f
