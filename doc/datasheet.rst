@@ -7,7 +7,7 @@ sevclk: 100 kHz always-on sleep clock, SKY130, 1.2 uA
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It runs
 while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock on
-CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.23 uA at typical.
+CLK from one 1.62 to 1.98 V supply over 0 to 70 C, drawing 1.25 uA at typical.
 
 The clock is a relaxation oscillator. A ramp on the timing capacitor Ct is compared with
 VREF by a four-transistor hysteresis comparator (an NMOS pair into a p-type cross-coupled
@@ -84,7 +84,9 @@ and C) and fast (ff, 1.98 V, 70 C, low R and C); a range is the least and greate
 over the row's supply and temperature points, and a dash means that the row does not run at
 that corner. In the last column, ``core extracted`` marks a transistor figure of the whole
 IP or of its clock generator, taken with the core's extracted layout (capacitance only) and
-the schematics of the other blocks; the PTAT rows come from the PTAT schematic alone, ``model_err`` compares the model
+the schematics of the other blocks. ``ptat_pm`` and ``ptat_tail_headroom`` come from the clock
+generator, with the PTAT core's loop opened for the probe and VBP carrying every gate of the
+IP, and the PTAT start rows from the PTAT schematic alone. ``model_err`` compares the model
 with a transistor run, and the logic and flow rows come from Icarus and OpenROAD.
 
 .. list-table::
@@ -99,19 +101,19 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - from
    * - f_trimmed
      - 98 to 102 kHz
-     - 99.46
+     - 99.31
      - –
      - –
      - core extracted
    * - f_drift
      - -12 to 12 %
-     - -3.921 to 3.868
-     - -3.813 to 3.668
-     - -4.126 to 4.259
+     - -3.917 to 3.809
+     - -3.826 to 3.524
+     - -4.096 to 4.315
      - core extracted
    * - idd_run
      - ≤ 2.0 uA
-     - 1.229
+     - 1.253
      - –
      - –
      - core extracted
@@ -123,9 +125,9 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - t_wake
      - ≤ 150 us
-     - 93.45
-     - 118.5
-     - 72.68
+     - 94.02
+     - 120.5
+     - 73.17
      - core extracted
    * - pulse_min
      - ≥ 40 %
@@ -135,10 +137,10 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - ptat_pm
      - ≥ 55 deg
-     - 79.19
-     - 87.46
-     - 72.82
-     - schematic
+     - 61.3 to 63.24
+     - 63.47 to 65.25
+     - 58.89 to 61.01
+     - core extracted
    * - ptat_start
      - ≥ 1
      - 1
@@ -147,45 +149,45 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - f_sigma
      - ≤ 0.05
-     - 0.04806
+     - 0.04874
      - –
      - –
      - core extracted
    * - trim_step
      - ≤ 3 %
-     - 3.034
-     - 3.047
-     - 2.978
+     - 3.03
+     - 3.049
+     - 2.977
      - core extracted
    * - trim_range_dn
      - ≥ 20 %
      - 23.9
      - 24.07
-     - 23.49
+     - 23.5
      - core extracted
    * - trim_range_up
      - ≥ 20 %
-     - 20.33
-     - 20.33
-     - 19.92
+     - 20.28
+     - 20.32
+     - 19.91
      - core extracted
    * - model_err
      - ≤ 3 %
-     - 0.03002
-     - 0.05545
-     - 0.2698
+     - 0.1615
+     - 0.1939
+     - 0.2888
      - model
    * - f_typ
      - 98 to 102 kHz
-     - 99.29
+     - 99.17
      - –
      - –
      - core extracted
    * - f_corners
      - 60 to 160 kHz
-     - 99.29
-     - 83.25
-     - 121.8
+     - 99.17
+     - 83.16
+     - 121.7
      - core extracted
    * - logic_bench
      - ≤ 0
@@ -237,15 +239,15 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - stretch
    * - drift_temp_stretch
      - -6 to 6 %
-     - -2.174 to 1.938
-     - -2.058 to 1.756
-     - -2.353 to 2.416
+     - -2.16 to 1.961
+     - -2.163 to 1.692
+     - -2.32 to 2.457
      - stretch
    * - t_wake_fast_low_supply
      - ≤ 150 us
      - –
      - –
-     - 72.78
+     - 74.52
      - core extracted
    * - wake_ramp_early
      - ≤ 0
@@ -279,21 +281,21 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - wake_off_current
      - ≤ 50 nA
-     - 1.58
-     - 1.352
-     - 2.22
+     - 1.579
+     - 1.351
+     - 2.219
      - core extracted
    * - clkr_rise
      - ≤ 5 ns
-     - 0.5
+     - 0.6
      - 0.8
-     - 0.5
+     - 0.6
      - core extracted
    * - clkr_fall
      - ≤ 5 ns
      - 0.4
      - 0.4
-     - 0.5
+     - 0.4
      - core extracted
    * - ptat_start_fast_low_supply
      - ≥ 1
@@ -303,27 +305,27 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - schematic
    * - ptat_tail_headroom
      - ≥ 100 mV
-     - 736.8
-     - 380
+     - 737
+     - 380.2
      - 1149
-     - schematic
+     - core extracted
    * - td_share
      - ≤ 5 %
-     - 41.77
-     - 39.13
-     - 41.5
+     - 41.79
+     - 39.1
+     - 41.19
      - core extracted
    * - td_share_tracked
      - ≤ 55 %
-     - 41.77
-     - 39.13
-     - 41.5
+     - 41.79
+     - 39.1
+     - 41.19
      - core extracted
    * - trim_untracked
      - -1.4 to 2.3 %
-     - -0.6374
-     - -1.121
-     - 1.372
+     - -0.511
+     - -1.104
+     - 1.39
      - core extracted
    * - timing_capacitor
      - 9.5 to 10.5 pF
@@ -333,42 +335,42 @@ with a transistor run, and the logic and flow rows come from Icarus and OpenROAD
      - core extracted
    * - comparator_pair_headroom
      - ≥ 90 mV
-     - 319.9
-     - 148.5
-     - 490.1
+     - 320.1
+     - 148.6
+     - 490.5
      - core extracted
    * - comparator_tail_headroom
      - ≥ 90 mV
-     - 325.7
-     - 291.5
-     - 373.7
+     - 325.6
+     - 291.4
+     - 373.3
      - core extracted
    * - ptat_current
      - ≤ 400 nA
-     - 366.4
+     - 391.1
      - –
      - –
      - core extracted
    * - trim_current
      - ≤ 300 nA
-     - 269.3
+     - 269
      - –
      - –
      - core extracted
    * - core_current
      - ≤ 600 nA
-     - 550.2
+     - 549.7
      - –
      - –
      - core extracted
    * - out_current
      - ≤ 50 nA
-     - 15.51
+     - 15.91
      - –
      - –
      - core extracted
 
-All figures come from one run: ``.ci/run`` in a clean clone of revision a7432ef with an
+All figures come from one run: ``.ci/run`` in a clean clone of revision 5de109c with an
 empty HOME, made on 2026-12-26 (``signoff run signoff/sevclk.toml``, core extracted, wake gate
 netlist written by OpenROAD from the routed database). ``core extracted`` marks a
 transistor run of the whole IP or of its clock generator (``sevclk_clkgen``, the IP without
@@ -386,7 +388,7 @@ item        limit            tt          from
 ==========  ===============  ==========  ===============
 DRC         0 errors         0           layout
 LVS         match            match       layout
-f_trimmed   98 to 102 kHz    99.2966     extracted core
+f_trimmed   98 to 102 kHz    99.2212     extracted core
 ==========  ===============  ==========  ===============
 
 
@@ -399,7 +401,7 @@ The curves of frequency against temperature, code and supply come from the real-
 model with the parameters fitted at each corner (``model/params/``), written by
 ``make records``; the model agrees with the transistor circuit within the ``model_err``
 figure of section 4. The wake-up waveform comes from the ``wake`` bench at tt of the CI run of
-revision a7432ef named in section 4, plotted by ``scripts/plot_wake.tcl``.
+revision 5de109c named in section 4, plotted by ``scripts/plot_wake.tcl``.
 
 .. figure:: model_f_temp.png
 
@@ -539,13 +541,19 @@ and the share is held at 55 % (row ``td_share_tracked``).
 
 The trim law is straight to within its offset u, but it is bent: the steps fall from about
 3.03 % at the low codes to 2.87 % at code 15 at tt. The largest step is 3.03 % at tt and
-3.05 % at slow against 3 % (row ``trim_step``), and the upper range is 19.92 % at fast
+3.05 % at slow against 3 % (row ``trim_step``), and the upper range is 19.91 % at fast
 against 20 % (row ``trim_range_up``). The lower range is met at every corner.
 
 The 30-sample frequency spread of section 4 meets its limit of 5 % but not the 4 % that the
-design aims at for a 30-sample figure; 200 samples give 3.90 %.
+design aims at for a 30-sample figure; 200 samples give 3.90 %. The 30 samples are drawn
+in netlist order, so a device added to a block draws the mismatch of every later device
+anew, and the figure can then move by about 0.5 % with no change of the spread itself.
 
-The first gated edge comes 118.5 us after EN at slow, inside its limit of 150 us but over
+The phase margin of the PTAT core's loop is 58.9 to 65.3 deg over the supply and
+temperature points, above its limit of 55 deg but under the 60 deg that the design aims
+at, worst at the fast corner and 70 C.
+
+The first gated edge comes 120.5 us after EN at slow, inside its limit of 150 us but over
 the design's wake budget of 95 us. The first CLKR phase after the start is much longer
 than the others (section 5).
 

@@ -2,7 +2,7 @@
 
 sevclk is the sleep clock of the wake-on-LAN domain of a SKY130 Ethernet PHY. It keeps
 running while the rest of the chip is powered down and delivers a glitch-free 100 kHz clock
-(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.23 uA at typical. It is a
+(CLK) from one 1.62 to 1.98 V supply over 0 to 70 C, on 1.25 uA at typical. It is a
 relaxation oscillator: a ramp on the timing capacitor Ct (nine cap_mim_m3_1 plates, about
 9.6 pF with fringe at typical) is compared with VREF by a four-transistor hysteresis
 comparator, and each decision reverses the charging current Itune. A 4-bit trim (T3..T0)
@@ -43,28 +43,30 @@ last column, `core extracted` marks a transistor run of the whole IP or of its c
 generator (`sevclk_clkgen`, the IP without the wake gate), which simulates the core from its
 drawn layout, extracted for capacitance, and every other block from its schematic with
 junction areas and estimated wire loads (signoff's own label for such a run is
-`schematic`). The PTAT rows come from the PTAT schematic alone, `model_err` from the model
+`schematic`). `ptat_pm` and `ptat_tail_headroom` come from the clock generator, with the
+PTAT core's loop opened for the probe and VBP carrying every gate of the IP, the PTAT start
+rows from the PTAT schematic alone, `model_err` from the model
 against a transistor run, and the logic and flow rows from Icarus and OpenROAD. The rows from
 `t_wake_fast_low_supply` on are the project's own. Rows that miss are listed with their
 reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| f_trimmed | 98 to 102 kHz | 99.46 | – | – | core extracted |
-| f_drift | -12 to 12 % | -3.921 to 3.868 | -3.813 to 3.668 | -4.126 to 4.259 | core extracted |
-| idd_run | ≤ 2.0 uA | 1.229 | – | – | core extracted |
+| f_trimmed | 98 to 102 kHz | 99.31 | – | – | core extracted |
+| f_drift | -12 to 12 % | -3.917 to 3.809 | -3.826 to 3.524 | -4.096 to 4.315 | core extracted |
+| idd_run | ≤ 2.0 uA | 1.253 | – | – | core extracted |
 | idd_pd | ≤ 50 nA | – | – | 0.9621 | core extracted |
-| t_wake | ≤ 150 us | 93.45 | 118.5 | 72.68 | core extracted |
+| t_wake | ≤ 150 us | 94.02 | 120.5 | 73.17 | core extracted |
 | pulse_min | ≥ 40 % | 48.63 | 48.41 | 49.4 | core extracted |
-| ptat_pm | ≥ 55 deg | 79.19 | 87.46 | 72.82 | schematic |
+| ptat_pm | ≥ 55 deg | 61.3 to 63.24 | 63.47 to 65.25 | 58.89 to 61.01 | core extracted |
 | ptat_start | ≥ 1 | 1 | 1 | 1 | schematic |
-| f_sigma | ≤ 0.05 | 0.04806 | – | – | core extracted |
-| trim_step | ≤ 3 % | 3.034 | 3.047 | 2.978 | core extracted |
-| trim_range_dn | ≥ 20 % | 23.9 | 24.07 | 23.49 | core extracted |
-| trim_range_up | ≥ 20 % | 20.33 | 20.33 | 19.92 | core extracted |
-| model_err | ≤ 3 % | 0.03002 | 0.05545 | 0.2698 | model |
-| f_typ | 98 to 102 kHz | 99.29 | – | – | core extracted |
-| f_corners | 60 to 160 kHz | 99.29 | 83.25 | 121.8 | core extracted |
+| f_sigma | ≤ 0.05 | 0.04874 | – | – | core extracted |
+| trim_step | ≤ 3 % | 3.03 | 3.049 | 2.977 | core extracted |
+| trim_range_dn | ≥ 20 % | 23.9 | 24.07 | 23.5 | core extracted |
+| trim_range_up | ≥ 20 % | 20.28 | 20.32 | 19.91 | core extracted |
+| model_err | ≤ 3 % | 0.1615 | 0.1939 | 0.2888 | model |
+| f_typ | 98 to 102 kHz | 99.17 | – | – | core extracted |
+| f_corners | 60 to 160 kHz | 99.17 | 83.16 | 121.7 | core extracted |
 | logic_bench | ≤ 0 | 0 | – | – | Icarus |
 | logic_reset | ≤ 0 | 0 | – | – | Icarus |
 | flow_violations | ≤ 0 | 0 | – | – | OpenROAD |
@@ -73,30 +75,30 @@ reasons in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 | setup_fast | ≥ 0 ns | 99.26 | – | – | OpenROAD |
 | hold_fast | ≥ 0 ns | 0.1223 | – | – | OpenROAD |
 | idd_pd_stretch | ≤ 10 nA | – | – | 0.9621 | stretch |
-| drift_temp_stretch | -6 to 6 % | -2.174 to 1.938 | -2.058 to 1.756 | -2.353 to 2.416 | stretch |
-| t_wake_fast_low_supply | ≤ 150 us | – | – | 72.78 | core extracted |
+| drift_temp_stretch | -6 to 6 % | -2.16 to 1.961 | -2.163 to 1.692 | -2.32 to 2.457 | stretch |
+| t_wake_fast_low_supply | ≤ 150 us | – | – | 74.52 | core extracted |
 | wake_ramp_early | ≤ 0 | – | 0 | 0 | core extracted |
 | wake_first_edge_early | ≥ 4 | 4 | 4 | 4 | core extracted |
 | wake_first_edge_late | ≤ 4 | 4 | 4 | 4 | core extracted |
 | wake_disable_at_edge | ≥ 40 % | 48.63 | 48.41 | 49.4 | core extracted |
 | wake_off_edges | ≤ 0 | 0 | 0 | 0 | core extracted |
-| wake_off_current | ≤ 50 nA | 1.58 | 1.352 | 2.22 | core extracted |
-| clkr_rise | ≤ 5 ns | 0.5 | 0.8 | 0.5 | core extracted |
-| clkr_fall | ≤ 5 ns | 0.4 | 0.4 | 0.5 | core extracted |
+| wake_off_current | ≤ 50 nA | 1.579 | 1.351 | 2.219 | core extracted |
+| clkr_rise | ≤ 5 ns | 0.6 | 0.8 | 0.6 | core extracted |
+| clkr_fall | ≤ 5 ns | 0.4 | 0.4 | 0.4 | core extracted |
 | ptat_start_fast_low_supply | ≥ 1 | – | – | 1 | schematic |
-| ptat_tail_headroom | ≥ 100 mV | 736.8 | 380 | 1149 | schematic |
-| td_share | ≤ 5 % | 41.77 | 39.13 | 41.5 | core extracted |
-| td_share_tracked | ≤ 55 % | 41.77 | 39.13 | 41.5 | core extracted |
-| trim_untracked | -1.4 to 2.3 % | -0.6374 | -1.121 | 1.372 | core extracted |
+| ptat_tail_headroom | ≥ 100 mV | 737 | 380.2 | 1149 | core extracted |
+| td_share | ≤ 5 % | 41.79 | 39.1 | 41.19 | core extracted |
+| td_share_tracked | ≤ 55 % | 41.79 | 39.1 | 41.19 | core extracted |
+| trim_untracked | -1.4 to 2.3 % | -0.511 | -1.104 | 1.39 | core extracted |
 | timing_capacitor | 9.5 to 10.5 pF | 9.633 | – | – | core extracted |
-| comparator_pair_headroom | ≥ 90 mV | 319.9 | 148.5 | 490.1 | core extracted |
-| comparator_tail_headroom | ≥ 90 mV | 325.7 | 291.5 | 373.7 | core extracted |
-| ptat_current | ≤ 400 nA | 366.4 | – | – | core extracted |
-| trim_current | ≤ 300 nA | 269.3 | – | – | core extracted |
-| core_current | ≤ 600 nA | 550.2 | – | – | core extracted |
-| out_current | ≤ 50 nA | 15.51 | – | – | core extracted |
+| comparator_pair_headroom | ≥ 90 mV | 320.1 | 148.6 | 490.5 | core extracted |
+| comparator_tail_headroom | ≥ 90 mV | 325.6 | 291.4 | 373.3 | core extracted |
+| ptat_current | ≤ 400 nA | 391.1 | – | – | core extracted |
+| trim_current | ≤ 300 nA | 269 | – | – | core extracted |
+| core_current | ≤ 600 nA | 549.7 | – | – | core extracted |
+| out_current | ≤ 50 nA | 15.91 | – | – | core extracted |
 
-All figures come from one run: `.ci/run` in a clean clone of revision a7432ef with an empty
+All figures come from one run: `.ci/run` in a clean clone of revision 5de109c with an empty
 HOME, on 2026-12-26 (`signoff run signoff/sevclk.toml`, core extracted, wake gate netlist
 written by OpenROAD from the routed database). Its `SIGNOFF OPEN` lists `trim_step`,
 `trim_range_up` and `td_share`, the three rows of `signoff/pending`, with `td_share`
@@ -109,7 +111,7 @@ same CI run are below.
 |---|---|---|---|
 | DRC | 0 errors | 0 | layout |
 | LVS | match | match | layout |
-| f_trimmed | 98 to 102 kHz | 99.2966 | extracted core |
+| f_trimmed | 98 to 102 kHz | 99.2212 | extracted core |
 
 ## 3. Block currents
 
@@ -118,15 +120,15 @@ source, with ENA from a pin driver in place of the wake gate (which draws from V
 reads each block's supply current; its rows hold the budgets of the architecture. Figures
 are from the CI run of section 2, at tt, each the mean of two windows of two periods that
 agree within 1 % (10 % for the output stage, whose current flows in the CLKR edges). The
-whole IP draws 1.204 uA from VDDA and 0.025 uA from VDDD in the `osc` run of the same CI
+whole IP draws 1.228 uA from VDDA and 0.025 uA from VDDD in the `osc` run of the same CI
 run.
 
 | block | budget | tt |
 |---|---|---|
-| ptat | ≤ 400 nA | 366.4 |
-| trim | ≤ 300 nA | 269.3 |
-| core | ≤ 600 nA | 550.2 |
-| out | ≤ 50 nA | 15.51 |
+| ptat | ≤ 400 nA | 391.1 |
+| trim | ≤ 300 nA | 269 |
+| core | ≤ 600 nA | 549.7 |
+| out | ≤ 50 nA | 15.91 |
 
 ## 4. Ports
 
@@ -204,15 +206,17 @@ outside CI:
 
 The crossing runs of `make crossings` (configuration `crossings/sevclk_crossings.toml`) were
 made on 2026-12-26 on revision 7d277fb, with the `td_share_tracked` row added to the
-configuration as committed after it, and with the core extracted. Its corners are ss at 0 C
+configuration as committed after it, and with the core extracted. The `ptat_pm` and
+`ptat_tail_headroom` rows come from the `ptat_loop` bench alone, run again at the same
+crossings on revision 5de109c, with the clock generator on VBP. Its corners are ss at 0 C
 and 1.98 V with high R and C, ff at 70 C and 1.62 V with low R and C, ss at 0 C and 1.62 V
 with low R and C, and ff at 70 C and 1.98 V with high R and C. The table gives each row at
 each crossing.
 
 | row | limit | ss 0 C 1.98 V | ff 70 C 1.62 V | ss low R and C | ff high R and C |
 |---|---|---|---|---|---|
-| ptat_pm | ≥ 55 deg | 84.48 | 72.74 | 76.79 | 81.18 |
-| ptat_tail_headroom | ≥ 100 mV | 740.1 | 789.2 | 363.6 | 1167.9 |
+| ptat_pm | ≥ 55 deg | 65.15 | 58.93 | 60.51 | 63.9 |
+| ptat_tail_headroom | ≥ 100 mV | 740.2 | 789.4 | 363.8 | 1168 |
 | f_range | 60 to 160 kHz | 80.14 | 127.0 | 119.4 | 84.58 |
 | td_share | ≤ 5 % | 41.43 | 37.10 | 40.98 | 37.43 |
 | td_share_tracked | ≤ 55 % | 41.43 | 37.10 | 40.98 | 37.43 |
@@ -233,7 +237,7 @@ pending. It took 1103 s beside the mismatch runs below.
 commands. The first, 200 samples of the `osc` bench at tt, four at a time beside the
 crossing runs, took 36 minutes: every sample settled, and the untrimmed frequency has a mean
 of 99.19 kHz and a sigma of 3.87 kHz, so sigma/mean is 3.90 % against the limit of
-5 % (`f_sigma` takes 30 samples in CI: 4.81 %). The second, the trim bank alone over 200
+5 % (`f_sigma` takes 30 samples in CI: 4.87 % in the run of section 2). The second, the trim bank alone over 200
 samples (`mismatch/sevclk_bank.toml`), ran on revision a7432ef, seven at a time, in 701 s,
 and every sample settled. The steps of the charge current, as shares of its value at code 8,
 are below; the discharge current's are printed beside them (largest step 3.26 % on
@@ -246,29 +250,33 @@ average, every sample over 3 %).
 
 ## 8. Run time
 
-The CI run of section 2 (revision a7432ef, a clean clone, an empty HOME, 8 cores, with one
-simulation of the mismatch run of section 7 finishing beside it in its first minutes) took
-1141 s in all, under the 30 minutes that it is allowed: the build with the stock flow,
-`signoff run signoff/sevclk.toml` with 784 s of bench runs and 261 s of planted faults, and
+The CI run of section 2 (revision 5de109c, a clean clone, an empty HOME, 8 cores) took
+2836 s in all, over the 30 minutes that CI aims at: the build with the stock flow,
+`signoff run signoff/sevclk.toml` with 1991 s of bench runs and 697 s of planted faults, and
 `signoff/sevclk_core.toml`, with the gate bench on kit cells and the Tcl tests running beside
-the sign-off. The table lists the number of runs of each bench and the wall time of its
-longest run, which `.ci/run` prints from the run folders.
+the sign-off. The machine ran slower than for the earlier runs: the `wake` deck at tt took
+623 s with one other simulation beside it, for the circuit of 61bc450 and for that of
+5de109c alike (268494 and 270682 Newton iterations), against 456 s as the longest `wake`
+run of the CI run of a7432ef with eight simulations at a time. The `ptat_loop` bench now
+has 30 runs (27 for `ptat_pm`, 3 for `ptat_tail_headroom`) of up to 45 s. The table lists
+the number of runs of each bench and the wall time of its longest run, which `.ci/run`
+prints from the run folders.
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| wake | 3 | 456 |
-| osc | 36 | 313 |
-| ptat_start | 4 | 254 |
-| wake_ramp | 2 | 191 |
-| trim | 3 | 177 |
-| model | 3 | 102 |
-| wake_start | 1 | 45 |
-| drift | 18 | 29 |
-| ptat_loop | 3 | 24 |
-| blocks | 1 | 15 |
-| pd | 1 | 4 |
+| wake | 3 | 1180 |
+| osc | 36 | 765 |
+| wake_ramp | 2 | 473 |
+| trim | 3 | 377 |
+| ptat_start | 4 | 365 |
+| model | 3 | 228 |
+| wake_start | 1 | 125 |
+| ptat_loop | 30 | 45 |
+| drift | 18 | 42 |
+| blocks | 1 | 34 |
+| pd | 1 | 6 |
 | logic, flow | 1 each | 1 or less |
-| trim (core configuration) | 1 | 33 |
+| trim (core configuration) | 1 | 51 |
 
 The decks that hold the wake gate (the `osc` bench's nominal runs, `wake`, `wake_start`,
 `wake_ramp` and `pd`) need `trtol=1 chgtol=1e-18` for the kit's flip-flops and set the run
@@ -291,16 +299,22 @@ first among its own.
   follows 1/Itune instead: the comparator's tail is (20 + code) copy units of the bank and
   VREF's stack runs on 1.5 ITAIL, so the period keeps the trim law, and `td_share_tracked`
   holds the share at 55 %.
-- The trim law is straight to within its offset u (−0.64, −1.12 and 1.37 % at tt, slow and
+- The trim law is straight to within its offset u (−0.51, −1.10 and 1.39 % at tt, slow and
   fast, inside the band of −1.4 to 2.3 %), but it is bent: the steps fall from about
   3.03 % at the low codes to 2.87 % at code 15 at tt. The largest step is 3.03 % at tt and
-  3.05 % at slow (`trim_step`), and the upper range is 19.92 % at fast
+  3.05 % at slow (`trim_step`), and the upper range is 19.91 % at fast
   (`trim_range_up`). No slope of the ITAIL law meets both rows at every corner (design
   failure notes, section 1.13), and both stay open in `signoff/pending`.
-- The 30-sample frequency spread of the CI run, 4.81 %, meets its 5 % limit but not the
+- The 30-sample frequency spread of the CI run, 4.87 %, meets its 5 % limit but not the
   4 % that the architecture asks of a 30-sample row; the 200-sample run of section 7 gives
-  3.90 %.
-- The first gated edge comes 93.5 us after EN at tt and 118.5 us at slow (`t_wake`, limit
+  3.90 %. The kit draws each device's mismatch in netlist order, so a device added to a
+  block re-draws every later device and can move the 30-sample figure by about 0.5 %
+  (design failure notes, section 5.17). Over 30 samples the PTAT amplifier's offset,
+  about 1.8 mV against the 54 mV ΔVBE, is the largest single term.
+- The PTAT core's loop has 58.9 to 65.3 deg of phase margin over the supply and
+  temperature points (`ptat_pm`, limit 55 deg), under the architecture's aim of 60 deg at
+  the fast corner and 70 C (design failure notes, section 2.21).
+- The first gated edge comes 94.0 us after EN at tt and 120.5 us at slow (`t_wake`, limit
   150 us), over the architecture's wake budget of 95 us at slow. The first CLKR phase after
   the start lasts about 45 us at tt (figure in the datasheet, section 5), far longer than
   the others; its cause has not been analysed in this revision.
