@@ -81,8 +81,8 @@ xdrv   drive stage1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd
 xdiode drive drive  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 mult=21 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor, about 0.63 pF. A larger one slows the settling after
-* the start-up lets go, and at 0.88 pF the start at slow left its 50 us
-* band.
+* the start-up lets go: 0.88 pF on the 17-unit diode held the start at slow
+* to 54 us, past its 50 us band.
 xcc   stage1 drive sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * Keep the amplifier output on its own net up to this poly link, so that
