@@ -351,7 +351,7 @@ fix. Entries are grouped by block.
 2.9 Dead core at the fast corner and low supply
    At ff, 70 C and 1.62 V the core was still at 0.2 nA 50 us after EN.
    The stage1 clamp moved the driver at only 1.3 times the design current,
-   which slewed VBP and its 10 pF of gates through the dead zone at 15 to
+   which slewed VBP and its gates through the dead zone at 15 to
    35 mV/us. Meanwhile the clamped stage1 sat above the unbiased pair tail
    and fed the pair backwards, so the mirror side read ready 15 us after EN
    and released the clamp with the core at 50 pA. The ready flag now comes
@@ -362,9 +362,9 @@ fix. Entries are grouped by block.
    A pull of about 1 uA released by the ready flag took the core to seven
    times its design current at tt. The amplifier then drove stage1 close
    to VSS, the core fell to about 10 % and the start-up fired again. A
-   brake diode of about ten times the output diode is now switched onto
-   VBP with the pull, so VBP settles within a factor of two of the design
-   current on its own, and pull, brake and stage1 clamp let go together.
+   brake diode (15 units of w=4 l=1) is now switched onto VBP with the
+   pull, so VBP settles within a factor of two of the design current on
+   its own, and pull, brake and stage1 clamp let go together.
 
 2.11 Start current with a copy of the core subtracted
    Subtracting a mirrored copy of the core current from the start current
@@ -436,9 +436,9 @@ fix. Entries are grouped by block.
    code 8, the margin was 50.8 degrees at fast, 70 C and 1.98 V and 54.8
    degrees at tt, and under 55 degrees at 15 of the 27 supply and
    temperature points. The second pole sat at VBP, where the output
-   diode's 1/gm (a few hundred kOhm at 108 nA) drove about 10 pF of the
-   trim block's gates, close to the 27 to 36 kHz crossover. Three fixes
-   were tried.
+   diode's 1/gm (a few hundred kOhm at 108 nA) drove about 6 pF of
+   gates, the trim block's and the core's own, close to the 27 to 36 kHz
+   crossover. Three fixes were tried.
 
    A Miller capacitor of 0.88 pF moved the crossover down and gave 62.2
    degrees, but the core then settled so slowly after the start-up let go

@@ -73,7 +73,8 @@ xld1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as
 xld2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Second stage at about 133 nA into a 21-unit diode. Its 1/gm and about
-* 10 pF of the trim block's gates on VBP set the loop's second pole, so the
+* 6 pF of gates on VBP, the trim block's and the core's own (6.1 pF at
+* 300 kHz in the loop bench at tt), set the loop's second pole, so the
 * diode runs four units above a core branch; at 17 units the margin was
 * 51 deg at fast. The driver is short to keep stage1 light, and its
 * density offset is divided by the first-stage gain.
@@ -125,12 +126,13 @@ xkicke kick     ENAB    kicks   VDDA    sky130_fd_pr__pfet_01v8     w=0.42 l=1  
 xsd    kick     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Pull VBP with six times the start current, through the dead zone where
-* the core carries nothing and VBP holds about 10 pF of gates.
+* the core carries nothing and VBP holds about 6 pF of gates.
 xpull  pull     kick    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6    l=1    mult=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsw   drive    go      pull    VSS     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptie  pull     stop    VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The brake is a diode of about eight times the output diode on VBP. It
+* The brake is a diode that carries about 13 times the output diode's
+* current at the same gate voltage (tt, at the diode's 133 nA). It
 * takes most of the pull once the core conducts, so VBP settles on its own
 * within a factor of two of the design current, with no comparator in the
 * way.
